@@ -1,0 +1,46 @@
+wakeclk power-down current after a burst
+
+.include benches/parts.spice
+.include circuits/wakeclk.spice
+
+.model qualifier_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/qualifier.vvp"] delay=200p
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+xiref iref iref_source
+
+* EN: a 100 ps ramp up at 5 ns and down when the control block sees READY
+vrise rise 0 5n
+vfall fall 0 1
+ben en_ramp 0 v = {vdd} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(fall)) / 100p, 1), 0))
+xen en en_ramp vload 0 sg13g2_buf_1
+
+xdut vdd 0 en iref clkout ready wakeclk
+xclkout_load clkout vload 0 output_load
+xready_load ready vload 0 output_load
+
+* 1 mV seed, as in the macro bench
+.param seed_charge = {2.7p * 0.5m}
+bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
+
+* The step is left to the truncation-error control under a 1 ns ceiling, so it
+* grows once the macro is quiet while the burst still runs at fine steps.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ready) i(vdd)
+stop when v(ready) > 0.5
+tran 1n 3000n 0 1n
+let now = time[length(time) - 1]
+alter vfall dc = $&now
+delete all
+let finish = now + 2050n
+stop when time > $&finish
+resume
+let en = v(en)
+let idd = -i(vdd)
+wrdata powerdown.dat en idd
+rusage time
+quit
+.endc
+.end

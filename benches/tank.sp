@@ -1,0 +1,27 @@
+wakeclk tank alone: drain impedance and mode Q
+
+vdd vdd 0 {vdd}
+vb vb 0 {0.76 * vdd}
+xtank dp dn gp gn vdd vb 0 tank
+
+* differential drive of both drains, 1 A in and out
+idp 0 dp dc 0 ac 1
+idn dn 0 dc 0 ac 1
+
+.control
+ac lin 2001 0.7g 1.4g
+let zdrain = mag(v(dp))
+let ztrans = mag(v(gn))
+meas ac zdrain_ohm max zdrain
+let half = zdrain_ohm / sqrt(2)
+meas ac f_low when zdrain=half rise=1
+meas ac f_high when zdrain=half fall=1
+let f_centre = sqrt(f_low * f_high)
+let mode_q = f_centre / (f_high - f_low)
+meas ac ztrans_ohm max ztrans
+let f_ghz = f_centre / 1e9
+print zdrain_ohm ztrans_ohm f_ghz mode_q
+rusage time
+quit
+.endc
+.end

@@ -1,0 +1,40 @@
+* wakeclk top level
+
+* The leaf blocks core, tank, detector and buffer are the library's cells, one
+* file each in circuits/, and the sign-off tool supplies them to every deck.
+* The qualifier runs in Icarus through d_cosim. The bench supplies its model
+* line (qualifier_logic) because it holds the path of the compiled logic.
+
+.subckt wakeclk vdd vss en iref clkout ready
+
+* EN input buffer
+xenb enb en vdd vss sg13g2_inv_1
+xen eni enb vdd vss sg13g2_inv_2
+
+* analog blocks
+xcore dp dn gp gn vb nbias iref eni enb vdd vss core
+xtank dp dn gp gn vdd vb vss tank
+xdetector gp gn vb ckdiv eni enb nbias det vdd vss detector
+xbuffer gp gn ckdiv clk_en eni enb nbias clkout vdd vss buffer
+
+* qualifier with 20 ps bridges at VDD/2
+aqin [ckdiv eni det] [ckdiv_d en_d det_d] qualifier_in
+aqualifier [ckdiv_d en_d det_d] [clk_en_d ready_d] qualifier_logic
+aqout [clk_en_d ready_d] [clk_en_q ready_q] qualifier_out
+.model qualifier_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model qualifier_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+xclk_en clk_en clk_en_q vdd vss sg13g2_buf_1
+xready ready ready_q vdd vss sg13g2_buf_1
+
+* estimated wire loads between blocks
+cwgp gp vss 15f
+cwgn gn vss 15f
+cwvb vb vss 10f
+cwnbias nbias vss 20f
+cweni eni vss 10f
+cwenb enb vss 10f
+cwckdiv ckdiv vss 10f
+cwdet det vss 5f
+cwclk_en clk_en vss 5f
+
+.ends wakeclk

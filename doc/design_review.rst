@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of wakeclk was reviewed before design work by reviewers who had not
+written it and who worked from the specification and the plan alone. Each
+finding below came with a failing case worked through by hand; the table keeps
+the case, its severity, what we changed and which run now shows it. A second
+reading of the plan added S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The budget took 157 ohm at each drain, the figure of a parallel loss,
+       while the tank has 3.14 ohm in series with each winding. The series
+       tank gives about 548 ohm in the coupled mode, so the planned 4.5 mA
+       tail would have swung 1.5 V a side.
+     - high
+     - One loss model, the series one, for every budget. The tail is 1.2 mA
+       and the pair is sized for an excess gain near 3.
+     - Rows tank_drain_impedance and tank_mode_q (benches/tank.sp) at every
+       corner; the oscillator rows.
+   * - R2
+     - At slow_cold the pair's VGS left the tail too little headroom, and at
+       slow_hot the triode onset of the pair capped the amplitude. No divider
+       ratio met both with the old current.
+     - high
+     - Less current, so less overdrive, and VB at 0.76 VDD. The oscillator
+       bench prints the tail voltage (tail_v) beside the amplitude.
+     - Oscillator bench at slow_cold and slow_hot (tank_amplitude, tail_v).
+       The crossings (ss at 1.32 V, ff at 1.08 V) are not run yet.
+   * - R3
+     - With differential tuning alone the common mode holds only parasitic
+       capacitance, and the transformer's anti-phase mode closes a
+       common-mode loop with gain above 1 near 10 to 15 GHz.
+     - high
+     - Tuning split between capacitors to VSS and smaller differential ones,
+       and no capacitor on the tail node.
+     - Row common_mode_stability (benches/stability.sp) at every corner; the
+       oscillator bench's common-mode kick; the planted fault
+       differential_tuning_only.
+   * - R4
+     - EN falling pulled VB to VSS at once while the tank rang down for about
+       6 ns, so the pair saw up to 2 V from drain to gate at fast_cold.
+     - high
+     - EN low opens only the top switch of the divider, so VB decays through
+       the bottom leg in about 20 ns.
+     - Row drain_gate_peak: the oscillator bench drops EN inside its window
+       and takes vdg_peak_v over the whole run.
+   * - R5
+     - The threshold was an IR drop that put the reference below the replica,
+       and the shared bleed lifted the hold node, so det tripped with no
+       swing at all.
+     - medium
+     - The reference is the replica's output raised by the threshold, and the
+       replica runs at the current density of each hold follower.
+     - Rows detector_quiet and detector_trip (benches/detector.sp) at every
+       corner.
+   * - R6
+     - The hold capacitor kept the last burst's peak through power-down, and
+       the StrongARM could keep a tripped decision, so a later burst was
+       qualified on stale charge.
+     - medium
+     - EN low shorts the hold and reference nodes to VSS and holds the
+       comparator in reset.
+     - The macro bench's second burst after 100 ns of power-down, with the
+       worse enable_to_clock_ns of the two; pd_hold_v of the detector bench.
+   * - R7
+     - The 1 mV seed decays while the bias settles, and a .ic on an inductive
+       node stores far more energy in the winding than in the capacitor.
+     - medium
+     - The bench injects the seed as a charge of 2.7 pF x 0.5 mV at each EN
+       edge, too short for winding current.
+     - Macro bench (startup_90_ns). The model's start-up row is not built
+       yet.
+   * - R8
+     - The old 4.5 mA tail gate took 15 to 27 ns to charge from IREF.
+     - medium
+     - The 1.2 mA tail, about 0.3 pF of mirror gate.
+     - Macro bench at slow_cold, which prints the tail gate's settling time
+       (tail_settle_ns) beside enable_to_clock_ns.
+   * - R9
+     - The thermal estimate used one winding's loss for R_T, and in steady
+       state equation 17 fixes G_m1 R_T, so the excess gain cannot enter the
+       flicker term through it.
+     - medium
+     - a = g_m1 R_T n (1 - n) with R_T from an AC run of the loaded tank; the
+       flicker term takes the dc value of the effective ISF from the
+       conduction angle, and the model sweeps a from 2 to 4.
+     - tests/test_phase_noise.py; the noise bench at tt.
+   * - R10
+     - Thirteen whole-macro runs, faults that rerun macro rows and a power-down
+       deck stepping at 1 GHz for 2 us took CI to the half-hour mark.
+     - medium
+     - The macro run stops 10 ns after the second burst's twelfth qualified
+       edge, the power-down deck lets its step grow once quiet, and the
+       planted fault aims at the stability row.
+     - The CPU time that each bench prints; the CI time of each landing.
+   * - S1
+     - No row failed when the clock was released early or its first pulse was
+       a runt. A clock gate built open while ckdiv is high cuts the first
+       pulse, and a gate left open from the first burst starts CLKOUT some
+       70 ns early in the second, while divide_ratio and duty_pct still read
+       right.
+     - high
+     - The macro bench gives no value unless, in both bursts, CLKOUT stays
+       low from EN until READY and again one divided period after EN falls,
+       and its first high and low phases are at least 90% of the steady
+       ones. The buffer's clock-gate latch is reset by EN low.
+     - Every macro row (enable_to_clock, duty_cycle, function and their
+       mismatch rows); tests/test_measure.py plants each case in a synthetic
+       burst. One macro run at tt with the latch open while ckdiv is high gave
+       a 1.47 ns first pulse and no value.

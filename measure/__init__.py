@@ -1,0 +1,1 @@
+"""Measurements that the wakeclk benches make on ngspice results."""
