@@ -2,7 +2,7 @@ wakeclk buffer testbench, two bursts
 .include circuits/buffer.spice
 
 .param amp=0.45
-.param vbias={0.76*vdd}
+.param vbias={0.75*vdd}
 
 * supplies
 vdd vdd 0 {vdd}

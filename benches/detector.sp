@@ -13,9 +13,9 @@ rref bench_supply nbias 1meg
 xmref nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
 * gate bias, about the divider's impedance and decoupling
-vvb vb_source 0 {0.76*vdd}
-rvb vb_source vb 4k
-cvb vb 0 1p
+vvb vb_source 0 {0.75*vdd}
+rvb vb_source vb 1.7k
+cvb vb 0 2.6p
 
 * gate drive in anti-phase, riding on VB as the windings do
 vgp gp_source vb sin(0 {amp} 1g 0 0 0)

@@ -35,7 +35,7 @@ bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 10
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.nbias) i(vdd)
+save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.nbias) v(xdut.vb) i(vdd)
 
 * first burst: run to READY, then count twelve CLKOUT rising edges
 stop when v(ready) > 0.5
@@ -88,7 +88,8 @@ let clkout = v(clkout)
 let tank = v(xdut.dp) - v(xdut.dn)
 let idd = -i(vdd)
 let nbias = v(xdut.nbias)
-wrdata macro.dat en ready clkout tank idd nbias
+let vb = v(xdut.vb)
+wrdata macro.dat en ready clkout tank idd nbias vb
 rusage time
 quit
 .endc

@@ -25,14 +25,16 @@ ikick_cmn 0 xdut.dn pulse(0 2m 20n 10p 10p 40p)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail)
+save v(en) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.nbias) v(xdut.xdetector.nbias_f)
 tran 5p 160n 0 5p
 let en = v(en)
 let tank = v(xdut.dp) - v(xdut.dn)
 let vdg_p = v(xdut.dp) - v(xdut.gp)
 let vdg_n = v(xdut.dn) - v(xdut.gn)
 let tail = v(xdut.xcore.tail)
-wrdata oscillator.dat en tank vdg_p vdg_n tail
+let nbias = v(xdut.nbias)
+let nbias_copy = v(xdut.xdetector.nbias_f)
+wrdata oscillator.dat en tank vdg_p vdg_n tail nbias nbias_copy
 rusage time
 quit
 .endc

@@ -13,7 +13,7 @@ from measure.waveform import MeasureError  # noqa: E402
 
 def main():
     try:
-        vdd, data = bench_vectors("oscillator.dat", ("en", "tank", "vdg_p", "vdg_n", "tail"))
+        vdd, data = bench_vectors("oscillator.dat", ("en", "tank", "vdg_p", "vdg_n", "tail", "nbias", "nbias_copy"))
         result = oscillator.measure(data, vdd)
     except (ValueError, DataError, MeasureError) as error:
         sys.exit(f"oscillator: no value, {error}")
@@ -22,6 +22,8 @@ def main():
     print(f"tank_amplitude_v = {result.tank_amplitude_v:.4g}")
     print(f"vdg_peak_v = {result.vdg_peak_v:.4g}")
     print(f"tail_v = {result.tail_v:.4g}")
+    print(f"nbias_ripple_mv = {result.nbias_ripple_mv:.4g}")
+    print(f"copy_ripple_mv = {result.copy_ripple_mv:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 wakeclk tank alone: drain impedance and mode Q
 
 vdd vdd 0 {vdd}
-vb vb 0 {0.76 * vdd}
+vb vb 0 {0.75 * vdd}
 xtank dp dn gp gn vdd vb 0 tank
 
 * differential drive of both drains, 1 A in and out

@@ -26,7 +26,9 @@ aqout [clk_en_d ready_d] [clk_en_q ready_q] qualifier_out
 xclk_en clk_en clk_en_q vdd vss sg13g2_buf_1
 xready ready ready_q vdd vss sg13g2_buf_1
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks; the core's own wiring comes from its extraction
+cwdp dp vss 15f
+cwdn dn vss 15f
 cwgp gp vss 15f
 cwgn gn vss 15f
 cwvb vb vss 10f

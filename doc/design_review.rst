@@ -5,7 +5,8 @@ The plan of wakeclk was reviewed before design work by reviewers who had not
 written it and who worked from the specification and the plan alone. Each
 finding below came with a failing case worked through by hand; the table keeps
 the case, its severity, what we changed and which run now shows it. A second
-reading of the plan added S1.
+reading of the plan added S1. A review of the first landing, made from its
+netlists and the waveforms of a clean-clone sign-off run, added F1 to F5.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +32,10 @@ reading of the plan added S1.
        slow_hot the triode onset of the pair capped the amplitude. No divider
        ratio met both with the old current.
      - high
-     - Less current, so less overdrive, and VB at 0.76 VDD. The oscillator
+     - Less current, so less overdrive, and VB at about 0.75 VDD. The oscillator
        bench prints the tail voltage (tail_v) beside the amplitude.
-     - Oscillator bench at slow_cold and slow_hot (tank_amplitude, tail_v).
-       The crossings (ss at 1.32 V, ff at 1.08 V) are not run yet.
+     - Oscillator bench at slow_cold and slow_hot (tank_amplitude, tail_v),
+       and at the four crossing corners of doc/crossings.md.
    * - R3
      - With differential tuning alone the common mode holds only parasitic
        capacitance, and the transformer's anti-phase mode closes a
@@ -117,3 +118,52 @@ reading of the plan added S1.
        mismatch rows); tests/test_measure.py plants each case in a synthetic
        burst. One macro run at tt with the latch open while ckdiv is high gave
        a 1.47 ns first pulse and no value.
+   * - F1
+     - VB's divider was sized with its own 1.27 pF, but the gate tuning
+       capacitors to VSS hang on VB through the gate windings. About 4 pF on
+       3.3 kohm gave near 15 ns, and about 30 ns of the 51 ns start-up at tt
+       waited for the bias.
+     - medium
+     - Nine matched 1 kohm rppd units (1.7 kohm at VB) and no capacitor of
+       their own, so the gate capacitors give about 4.5 ns. In power-down VB
+       still decays through the lower seven units in about 20 ns.
+     - The macro bench's vb_settle_ns beside tail_settle_ns at every corner;
+       doc/notes/vb-settling.md gives startup_90_ns and enable_to_clock_ns
+       before and after at tt and slow_hot.
+   * - F2
+     - The shared mirror gate nbias carried about 20 mV peak to peak at twice
+       the tank frequency, coupled from the tail node through the tail
+       device, and the detector's and the buffer's mirrors copied it.
+     - low
+     - The detector and the buffer take nbias through a 1.6 ns rppd and
+       cap_cmim low-pass, which leaves about 1 mV on their copies.
+     - The oscillator bench's nbias_ripple_mv and copy_ripple_mv at every
+       corner.
+   * - F3
+     - Nothing but EN low resets the macro. With EN high while VDD ramps,
+       the qualifier, the clock-gate latch and the detector's latch start in
+       any state and the arming capacitor is never precharged.
+     - medium
+     - EN must be held low while VDD ramps, stated in the README's port
+       table. No power-on reset is added.
+     - Row powerup_enable_to_clock (benches/powerup.sp): VDD ramps in 1 us
+       with EN low, then EN rises and the macro qualifies normally.
+       doc/notes/power-up-with-en-high.md records one run with EN high.
+   * - F4
+     - The detector's trip sat about 3 sigma inside the 0.20 V row under
+       mismatch, and with a wider latch alone one of eight samples at tt did
+       not trip at 0.20 V a side.
+     - low
+     - The StrongARM input pair is four times larger (4/0.4 um), the latch
+       pair 2/0.26 um, with the reference and arming capacitors resized to
+       keep the reference settled before the first decision.
+     - Rows detector_quiet_mismatch and detector_trip_mismatch, eight samples
+       at tt, beside detector_quiet and detector_trip at every corner.
+   * - F5
+     - The buffer's 15% wider xn3o was said to make o2 and ck rest low, but
+       by Pelgrom estimates the conversion offsets put the rest state high
+       on about a third of dies.
+     - low
+     - The claim is dropped from the comment. Nothing downstream depends on
+       the rest state.
+     - None needed; doc/notes/buffer-rest-claim.md.

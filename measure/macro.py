@@ -25,6 +25,7 @@ class Burst:
     divide_ratio: float
     power_mw: float
     tail_settle_ns: float = float("nan")
+    vb_settle_ns: float = float("nan")
 
 
 def _first_after(times, start):
@@ -93,7 +94,8 @@ def measure_burst(data, vdd, en_rise, en_fall, next_start):
     startup = grown[0] - en_rise
 
     current = mean(time, data["idd"], steady[0], steady[-1])
-    settle = tail_settle(time, data["nbias"], en_rise, stop) if "nbias" in data else float("nan")
+    settle = tail_settle(time, data["nbias"], en_rise, stop, period=tank_period) if "nbias" in data else float("nan")
+    vb_settle = tail_settle(time, data["vb"], en_rise, stop, period=tank_period) if "vb" in data else float("nan")
     return Burst(
         enable_to_clock_ns=(rises[0] - en_rise) * 1e9,
         startup_90_ns=startup * 1e9,
@@ -101,14 +103,29 @@ def measure_burst(data, vdd, en_rise, en_fall, next_start):
         divide_ratio=period / tank_period,
         power_mw=vdd * current * 1e3,
         tail_settle_ns=settle * 1e9,
+        vb_settle_ns=vb_settle * 1e9,
     )
 
 
-def tail_settle(time, gate, start, stop, share=0.05):
-    """Time from start until the tail mirror gate stays within share of its value at stop."""
-    final = float(np.interp(stop, time, gate))
+def tail_settle(time, node, start, stop, share=0.05, period=0.0):
+    """Time from start until a bias node (the tail mirror gate, VB) stays within share of its value at stop.
+
+    With a period, the node is first averaged over one period, so the ripple
+    that the running tank puts on it does not count as settling.
+    """
     keep = (time >= start) & (time <= stop)
-    outside = time[keep][np.abs(gate[keep] - final) > share * abs(final)]
+    time, node = time[keep], node[keep]
+    if time.size < 2:
+        raise MeasureError("no samples to settle in")
+    if period > 0.0:
+        grid = np.arange(time[0], time[-1], period / 50.0)
+        if grid.size < 100:
+            raise MeasureError("too short a run to average over the tank period")
+        level = np.interp(grid, time, node)
+        level = np.convolve(level, np.ones(50) / 50.0, mode="valid")
+        time, node = grid[25:25 + level.size], level
+    final = float(node[-1])
+    outside = time[np.abs(node - final) > share * abs(final)]
     if outside.size == 0:
         return 0.0
     return float(outside[-1] - start)
@@ -125,6 +142,7 @@ def worst(bursts):
         divide_ratio=max((b.divide_ratio for b in bursts), key=lambda value: abs(value - 4.0)),
         power_mw=max(b.power_mw for b in bursts),
         tail_settle_ns=max(b.tail_settle_ns for b in bursts),
+        vb_settle_ns=max(b.vb_settle_ns for b in bursts),
     )
 
 

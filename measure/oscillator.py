@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, cycle_peaks, mean, mean_period
+from measure.waveform import MeasureError, crossings, cycle_peaks, mean, mean_period, window
 
 CYCLES = 20
 
@@ -15,6 +15,8 @@ class Oscillation:
     tank_amplitude_v: float
     vdg_peak_v: float
     tail_v: float
+    nbias_ripple_mv: float = float("nan")
+    copy_ripple_mv: float = float("nan")
 
 
 def measure(data, vdd):
@@ -36,4 +38,11 @@ def measure(data, vdd):
     _, peaks = cycle_peaks(time, tank, last[0], last[-1])
     stress = max(float(np.max(data["vdg_p"])), float(np.max(data["vdg_n"])))
     tail = mean(time, data["tail"], last[0], last[-1])
-    return Oscillation(freq_ghz=1e-9 / period, tank_amplitude_v=float(np.mean(peaks)), vdg_peak_v=stress, tail_v=tail)
+    ripple = {}
+    for name in ("nbias", "nbias_copy"):
+        if name in data:
+            _, gate = window(time, data[name], last[0], last[-1])
+            ripple[name] = 1e3 * float(np.max(gate) - np.min(gate))
+    return Oscillation(freq_ghz=1e-9 / period, tank_amplitude_v=float(np.mean(peaks)), vdg_peak_v=stress, tail_v=tail,
+                       nbias_ripple_mv=ripple.get("nbias", float("nan")),
+                       copy_ripple_mv=ripple.get("nbias_copy", float("nan")))

@@ -130,6 +130,7 @@ def burst_data(early=False, runt=False, held=True, duty=0.5, second_start=None):
         "tank": tank,
         "idd": np.full_like(time, 2e-3),
         "nbias": np.where(time > en_rise, 0.48 * (1 - np.exp(-(time - en_rise) / 4e-9)), 0.0),
+        "vb": np.where(time > en_rise, 0.9 * (1 - np.exp(-(time - en_rise) / 6e-9)) + 0.04 * envelope * np.sin(4 * np.pi * time / tank_period), 0.0),
     }
 
 
@@ -142,6 +143,16 @@ def test_clean_burst_gives_known_figures():
     grown = 8.0 * np.log(10.0)
     assert result.startup_90_ns == pytest.approx(grown, abs=1.0)
     assert result.tail_settle_ns == pytest.approx(4.0 * np.log(20.0), abs=0.05)
+    assert result.vb_settle_ns == pytest.approx(6.0 * np.log(20.0), abs=0.05)
+
+
+def test_settling_ignores_tank_ripple():
+    # 44 mV of ripple at twice the tank frequency on a 0.9 V node would hold
+    # it outside 5% for the whole burst if it were not averaged out
+    time = np.arange(0, 100e-9, 5e-12)
+    node = 0.9 * (1 - np.exp(-time / 6e-9)) + 0.044 * np.sin(4 * np.pi * time / 1e-9)
+    assert macro.tail_settle(time, node, 0.0, 100e-9, period=1e-9) * 1e9 == pytest.approx(6.0 * np.log(20.0), abs=0.1)
+    assert macro.tail_settle(time, node, 0.0, 100e-9) * 1e9 > 90.0
 
 
 def test_duty_is_high_time_over_period():
@@ -169,8 +180,8 @@ def test_wrong_burst_count_gives_no_value():
 
 
 def test_worst_of_bursts_in_either_order():
-    slow = macro.Burst(150.0, 50.0, 47.0, 4.0, 2.0, 20.0)
-    fast = macro.Burst(120.0, 40.0, 52.5, 3.5, 2.5, 25.0)
+    slow = macro.Burst(150.0, 50.0, 47.0, 4.0, 2.0, 20.0, 9.0)
+    fast = macro.Burst(120.0, 40.0, 52.5, 3.5, 2.5, 25.0, 7.0)
     for pair in ([slow, fast], [fast, slow]):
         result = macro.worst(pair)
         assert result.enable_to_clock_ns == 150.0
@@ -179,6 +190,7 @@ def test_worst_of_bursts_in_either_order():
         assert result.divide_ratio == 3.5
         assert result.power_mw == 2.5
         assert result.tail_settle_ns == 25.0
+        assert result.vb_settle_ns == 9.0
 
 
 # the oscillator bench
@@ -188,12 +200,17 @@ def test_oscillator_figures():
     en = VDD - step(time, 80e-9)
     tank = 0.8 * np.sin(2 * np.pi * 1.05e9 * time)
     tank = np.where(time > 80e-9, tank * np.exp(-(time - 80e-9) / 5e-9), tank)
-    data = {"time": time, "en": en, "tank": tank, "vdg_p": 0.5 + 0.6 * np.abs(tank), "vdg_n": 0.5 + 0.7 * np.abs(tank), "tail": 0.3 + 0.1 * step(time, 80e-9)}
+    nbias = 0.45 + 0.01 * np.sin(2 * np.pi * 2.1e9 * time) + 0.05 * step(time, 85e-9)
+    data = {"time": time, "en": en, "tank": tank, "vdg_p": 0.5 + 0.6 * np.abs(tank), "vdg_n": 0.5 + 0.7 * np.abs(tank), "tail": 0.3 + 0.1 * step(time, 80e-9),
+            "nbias": nbias, "nbias_copy": 0.45 + 0.0005 * np.sin(2 * np.pi * 2.1e9 * time)}
     result = oscillator.measure(data, VDD)
     assert result.freq_ghz == pytest.approx(1.05, rel=1e-4)
     assert result.tank_amplitude_v == pytest.approx(0.8, rel=2e-3)
     assert result.vdg_peak_v == pytest.approx(0.5 + 0.7 * 0.8, rel=1e-3)
     assert result.tail_v == pytest.approx(0.3)
+    # 20 mV peak to peak at twice the tank frequency, the step after EN falls left out
+    assert result.nbias_ripple_mv == pytest.approx(20.0, rel=0.01)
+    assert result.copy_ripple_mv == pytest.approx(1.0, rel=0.01)
 
 
 def test_oscillator_without_cycles_fails():

@@ -1,0 +1,70 @@
+wakeclk stop: EN falls while the clock runs, then the ring-down
+
+.include benches/parts.spice
+.include circuits/wakeclk.spice
+
+.model qualifier_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/qualifier.vvp"] delay=200p
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+xiref iref iref_source
+
+* EN: 100 ps ramps, the fall time set by the control block (1 s meaning never)
+vrise rise 0 5n
+vfall fall 0 1
+ben en_ramp 0 v = {vdd} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(fall)) / 100p, 1), 0))
+xen en en_ramp vload 0 sg13g2_buf_1
+
+xdut vdd 0 en iref clkout ready wakeclk
+xclkout_load clkout vload 0 output_load
+xready_load ready vload 0 output_load
+
+* 1 mV seed on the EN rising ramp, as in the whole-macro bench
+.param seed_charge = {2.7p * 0.5m}
+bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) i(vdd)
+
+* READY and twelve CLKOUT rising edges
+stop when v(ready) > 0.5
+tran 10p 600n 0 10p
+let edges = 0
+while edges < 12
+  delete all
+  stop when v(clkout) < 0.3
+  resume
+  delete all
+  stop when v(clkout) > 0.6
+  resume
+  let edges = edges + 1
+end
+
+* EN falls 1 ns into a high phase, the case where the last pulse is cut
+delete all
+let now = time[length(time) - 1] + 1n
+stop when time > $&now
+resume
+let now = time[length(time) - 1]
+alter vfall dc = $&now
+
+* the tank rings down in about 5 ns and VB in about 20 ns
+delete all
+let finish = now + 30n
+stop when time > $&finish
+resume
+
+let en = v(en)
+let ready = v(ready)
+let clkout = v(clkout)
+let tank = v(xdut.dp) - v(xdut.dn)
+let vdg_p = v(xdut.dp) - v(xdut.gp)
+let vdg_n = v(xdut.dn) - v(xdut.gn)
+let idd = -i(vdd)
+wrdata mode_stop.dat en ready clkout tank vdg_p vdg_n idd
+rusage time
+quit
+.endc
+.end

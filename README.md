@@ -97,13 +97,55 @@ at tt, the 1/f^3 corner rises from 210 kHz to 276 kHz and the flicker term at
 -130.7 dBc/Hz. More gain therefore buys start-up time we do not need and
 costs up-conversion, a wider pair and more gate capacitance.
 
+## Layout of the core
+
+The core (pair, tail mirror, switches and the gate-bias divider) is drawn by
+layout/core.py, a gdstk script that `make layout` runs into
+build/gds/core.gds. It measures 49.7 by 22.7 um.
+
+![Core layout](doc/core_layout.png)
+
+The script draws every device itself rather than placing the kit's PCells,
+because the pair and the mirror share diffusion between fingers, keep dummies
+at the row ends and carry their routing tracks over the fingers. The finger,
+rppd and tap geometry copies what the kit's PCells draw. From the top, the
+rows are:
+
+- Metal5 pads for gp, dp, dn, gn and vb at the top edge, where the tank's nets
+  leave toward the transformer outside the core.
+- The pair, common-centroid as A B B A half devices of 11 fingers, with two
+  dummy fingers at each end, its drain and tail tracks on Metal2.
+- The tail mirror in one diffusion row, 24 two-finger tail units with the
+  reference at the centre and a dummy at each end.
+- The switches, and the nine divider units with a dummy at each side.
+
+Substrate-tie rails lie above and below every row and close into a ring, so
+every N+ area outside a well is within a few um of a tie (rule LU.b asks for
+20 um). Lines wider than 0.3 um on Metal1 keep 0.22 um, lines wider than
+0.39 um on Metal2 to Metal5 keep 0.24 um, and lines past 10 um keep 0.6 um.
+The script derives these spaces from the rule values, and it draws no
+TopMetal2. Wire widths and via counts follow the kit's current-density limits
+(SG13G2 Open Source Process Specification, Section 2.15) for the 1.2 mA of
+the tail.
+
+The specification asks for a script of our own that measures LU.b and the
+wide-line spacing. We did not write one, because the same specification also
+says that the project writes no check of what signoff checks, and signoff's
+DRC runs the kit's own rule deck, which holds both rules.
+
+signoff/core.toml (kind analog) runs DRC, LVS, extraction and one row on the core alone, its
+tail current with the drains held at VDD (benches/core_tail.sp), at tt,
+slow_cold and fast_hot. In signoff/wakeclk.toml the core has its layout key,
+so every bench simulates the extracted core, while the tank, the detector and
+the buffer stay schematics with estimated wire loads.
+
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | Supply of every block |
 | VSS | ground | 0 V | Ground and substrate |
-| EN | input | CMOS | High runs the macro, low is power-down |
+| EN | input | CMOS | High runs the macro, low is power-down. EN must be held low while VDD ramps |
 | IREF | input | 50 uA | Reference current sunk by the macro from the user's own source |
 | CLKOUT | output | CMOS, 250 MHz | Qualified clock, low before READY and in power-down |
 | READY | output | CMOS | High while CLKOUT is ungated |
@@ -111,19 +153,31 @@ costs up-conversion, a wider pair and more gate capacitance.
 The last high phase of CLKOUT can be cut short when EN falls, so the MCU should
 switch its clock away before it clears EN.
 
+The macro has no power-on reset. EN low is what resets the qualifier, the
+clock-gate latch, the divider and the detector's latch, and what precharges
+the detector's arming capacitor. If EN is already high while VDD ramps, those
+can start in any state, and READY and CLKOUT may run before the tank reaches
+its amplitude. The EN driver must therefore hold EN low until VDD is within
+its range.
+
 ## Setting up and running
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice 45
-(with d_cosim and Icarus support), Icarus Verilog, Python 3 with numpy and
-pytest, and the IHP SG13G2 PDK under $PDK_ROOT. `signoff` judges every figure
+(with d_cosim and Icarus support), Icarus Verilog, Python 3 with numpy,
+pytest and gdstk, and the IHP SG13G2 PDK under $PDK_ROOT. The layout's PNG is
+rendered with KLayout's Python module ($PYTHON_EXE). `signoff` judges every figure
 against the specification's locked limits; only a run whose last line is
 SIGNOFF PASS is signed off.
 
-    make sim      # the whole macro at tt, two bursts from EN, with its figures
-    make check    # pytest, then signoff run on each configuration in signoff/
+    make sim            # the whole macro at tt, two bursts from EN, with its figures
+    make check          # pytest, then signoff run on each configuration in signoff/
+    make layout         # build/gds/core.gds from layout/core.py
+    make layout-png     # doc/core_layout.png from the GDS
+    make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
 
 `make check` builds the qualifier for cosimulation (build/qualifier.vvp) and
-installs pytest and numpy with pip if they are missing. `make tables` writes
+the core's GDS, and installs pytest, numpy and gdstk with pip if they are
+missing. `make tables` writes
 the gm/ID tables into build/gmid/, and `python3 design/sizing.py` prints the
 sizes derived from them.
 
@@ -136,7 +190,8 @@ sizes derived from them.
 | benches/ | ngspice decks, their post-processing scripts and the noise command bench |
 | measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures) |
 | model/ | The phase-noise expressions |
-| design/ | gm/ID tables and sizing |
-| signoff/ | The configuration, the copied locked limits and the pending list |
+| design/ | gm/ID tables, sizing, and the crossing corners' configuration and report |
+| layout/ | The core's gdstk script and its PNG renderer |
+| signoff/ | The configurations of the macro and of the drawn core, the copied locked limits and the pending list |
 | tests/ | pytest, with tests/cases/ (inputs we wrote) and tests/faults/ (planted faults) |
-| doc/ | The design review table and notes on each design failure |
+| doc/ | The design review table, the crossings, the layout PNG and notes on each design failure |
