@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/qualifier.sv rtl/qualifier_cosim.sv
 LOGIC := $(BUILD)/qualifier.vvp
 
-.PHONY: all deps logic tables sim check test signoff crossings clean
+.PHONY: all deps logic tables sim check test signoff crossings iref-range plots clean
 
 all: logic
 
@@ -36,13 +36,13 @@ layout-png: layout
 tables:
 	$(PYTHON) design/gmid.py
 
-sim: deps logic layout
+sim: deps logic layout model
 	$(SIGNOFF) sim signoff/wakeclk.toml macro --corner tt --samples 0
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic layout
+signoff: deps logic layout model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -58,11 +58,73 @@ CROSSING_BENCHES := tank stability detector buffer oscillator macro
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(corner)/$(bench).log))
 
 crossings: $(CROSSING_RUNS)
-	$(PYTHON) design/crossings_report.py $(BUILD)/crossings doc/crossings.md
+	$(PYTHON) design/sim_report.py crossings $(BUILD)/crossings doc/crossings.md
 
 $(BUILD)/crossings/%.log: deps logic layout
 	@mkdir -p $(dir $@)
 	-$(SIGNOFF) sim design/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1
 
+# The binding rows' benches at every locked corner with IREF at 40 and 60 uA,
+# outside CI (make -j6 iref-range)
+IREF_VALUES := 40 60
+IREF_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+IREF_BENCHES := oscillator stability macro powerdown
+IREF_RUNS := $(foreach iref,$(IREF_VALUES),$(foreach corner,$(IREF_CORNERS),$(foreach bench,$(IREF_BENCHES),$(BUILD)/iref/$(iref)/$(corner)/$(bench).log)))
+IREF_DECKS := $(foreach iref,$(IREF_VALUES),$(foreach bench,$(IREF_BENCHES),$(BUILD)/iref/$(iref)/$(bench).sp))
+
+iref-range: $(IREF_RUNS)
+	$(PYTHON) design/sim_report.py iref $(BUILD)/iref doc/iref-range.md
+
+$(IREF_DECKS): $(BUILD)/iref/%.sp: FORCE
+	@mkdir -p $(dir $@)
+	sed 's/^xiref iref iref_source$$/xiref iref iref_source current=$(firstword $(subst /, ,$*))u/' benches/$(notdir $*).sp > $@
+	@grep -q "current=$(firstword $(subst /, ,$*))u" $@
+
+$(IREF_RUNS): $(BUILD)/iref/%.log: deps logic layout $(IREF_DECKS)
+	@mkdir -p $(dir $@)
+	-$(SIGNOFF) sim design/iref_range.toml $(notdir $*) -D iref=$(firstword $(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 --out $(BUILD)/iref/$* > $@ 2>&1
+
+FORCE:
+
+# The datasheet's plots from the model and noise benches at tt, outside CI
+plots: deps logic layout model
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim signoff/wakeclk.toml model --corner tt --samples 0 --out $(BUILD)/plots/model
+	$(SIGNOFF) sim signoff/wakeclk.toml noise --corner tt --samples 0 --out $(BUILD)/plots/noise
+	$(PYTHON) design/plots.py startup $(BUILD)/plots/model/spec/model/tt doc/startup_envelope.png
+	$(PYTHON) design/plots.py noise $(BUILD)/plots/noise/spec/noise/tt doc/phase_noise.png
+
+# The start-up model, compiled for ngspice's OSDI, and its sweep over supply
+# and temperature outside CI (make sweep-startup)
+OPENVAF ?= openvaf
+MODEL_OSDI := $(BUILD)/startup.osdi
+
+.PHONY: model sweep-startup
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/startup.va
+	@mkdir -p $(BUILD)
+	$(OPENVAF) $< -o $@
+
+sweep-startup: deps layout model
+	$(PYTHON) model/sweep_startup.py $(BUILD)/sweep_startup
+
 clean:
 	rm -rf $(BUILD)
+
+# Qualifier bench and reset test in Icarus, as signoff's logic bench runs them
+.PHONY: logic-bench
+logic-bench:
+	@mkdir -p $(BUILD)/logic
+	$(IVERILOG) -g2012 -o $(BUILD)/logic/qualifier_tb.vvp tb/qualifier_tb.sv $(RTL)
+	vvp -n $(BUILD)/logic/qualifier_tb.vvp | tee $(BUILD)/logic/qualifier_tb.log
+	$(IVERILOG) -g2012 -o $(BUILD)/logic/qualifier_reset.vvp tb/qualifier_reset.sv $(RTL)
+	vvp -n $(BUILD)/logic/qualifier_reset.vvp | tee $(BUILD)/logic/qualifier_reset.log
+	@grep -qx 'failures = 0' $(BUILD)/logic/qualifier_tb.log
+	@grep -qx 'reset_unknowns = 0' $(BUILD)/logic/qualifier_reset.log
+
+# The qualifier through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh

@@ -23,7 +23,7 @@ from measure.spice_data import DataError, read_wrdata, vector  # noqa: E402
 from measure.waveform import MeasureError, crossings, fundamental, mean_period  # noqa: E402
 from model import phase_noise  # noqa: E402
 
-PAIR = "n.xcore.xpair.xm1a.nsg13_lv_nmos"
+PAIR = "n.xpair.xm1a.nsg13_lv_nmos"
 FLICKER_POINTS_HZ = (1e5, 1e6, 1e7)
 KELVIN = 273.15
 
@@ -76,8 +76,40 @@ def printed(text, names):
 
 
 def operating_point(folder):
-    names = ["gm", "ids", "vth", "vgs", "vds", "width", "length", "vb", "vtail", "vnbias"]
+    """Bias nodes of the loaded core, which may be extracted and so has no device names to probe."""
+    names = ["vb", "vtail", "vnbias"]
     body = MACRO_LOADS.format(root=ROOT, gp="gp", gn="gn") + f"""
+.control
+op
+let vb = v(vb)
+let vtail = v(xcore.tail)
+let vnbias = v(nbias)
+print {' '.join(names)}
+.endc
+"""
+    return printed(simulate(folder, "op", body), names)
+
+
+def held_devices():
+    """The pair and tail cells for the device runs.
+
+    An extracted core is flat, so the schematic cells stand in for one pair
+    device and the tail, held at the extracted core's bias.
+    """
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if re.search(r"^\.subckt\s+pair\s", netlist, re.M | re.I):
+        return ""
+    return f".include {ROOT}/circuits/pair.spice\n.include {ROOT}/circuits/tail.spice\n"
+
+
+def device_point(folder, op):
+    """Small-signal parameters of one pair device held at the core's bias, drain at VDD."""
+    names = ["gm", "ids", "vth", "vgs", "vds", "width", "length"]
+    body = held_devices() + f"""
+vdd vdd 0 {{vdd}}
+vgate gate 0 {op['vb']}
+vsource source 0 {op['vtail']}
+xpair vdd vdd gate gate source 0 pair
 .control
 op
 let gm = @{PAIR}[gm]
@@ -87,13 +119,12 @@ let vgs = @{PAIR}[vgs]
 let vds = @{PAIR}[vds]
 let width = @{PAIR}[w]
 let length = @{PAIR}[l]
-let vb = v(vb)
-let vtail = v(xcore.tail)
-let vnbias = v(nbias)
 print {' '.join(names)}
 .endc
 """
-    return printed(simulate(folder, "op", body), names)
+    values = printed(simulate(folder, "device", body), names)
+    values.update(op)
+    return values
 
 
 def loop(folder):
@@ -152,7 +183,7 @@ def tank_from_loop(frequency, gain, ratio, g_m1):
 
 def device_noise(folder, op, f0):
     """Drain-current noise of one pair device and of the tail, each with its drain held."""
-    body = f"""
+    body = held_devices() + f"""
 vdd vdd 0 {{vdd}}
 vgate gate 0 dc {op['vb']} ac 1
 vsource source 0 {op['vtail']}
@@ -216,17 +247,29 @@ wrdata swing.dat drain_gate gate_source tank
     return v_tank, v_1, 1.0 / period
 
 
+def write_inputs(path, values):
+    """The model's inputs as TOML, for `python3 -m model.phase_noise` and the datasheet's plot."""
+    lines = [f"# written by benches/noise.py at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"]
+    for name, value in values.items():
+        if name == "drain_noise_points":
+            points = ", ".join(f"[{f:.6g}, {density:.6g}]" for f, density in value)
+            lines.append(f"{name} = [{points}]")
+        else:
+            lines.append(f"{name} = {float(value):.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
     try:
         spiceinit(folder)
-        op = operating_point(folder)
+        op = device_point(folder, operating_point(folder))
         frequency, gain, ratio = loop(folder)
         tank = tank_from_loop(frequency, gain, ratio, op["gm"])
         points, tail_density = device_noise(folder, op, tank["f0"])
         v_tank, v_1, f_osc = swing(folder, tank["f0"])
-        inputs = phase_noise.inputs_from_dict({
+        values = {
             "f0_hz": tank["f0"],
             "R_T_ohm": tank["R_T"],
             "L_T_h": tank["L_T"],
@@ -241,7 +284,9 @@ def main():
             "temperature_k": float(os.environ["SIGNOFF_TEMP"]) + KELVIN,
             "drain_noise_points": points,
             "tail_noise_2f0_a2_hz": tail_density,
-        })
+        }
+        inputs = phase_noise.inputs_from_dict(values)
+        write_inputs(folder / "phase_noise_inputs.toml", values)
         figures = phase_noise.report(inputs)
     except (KeyError, ValueError, BenchError, DataError, MeasureError) as error:
         sys.exit(f"noise: {error}")
@@ -249,6 +294,9 @@ def main():
     print(f"note: tank R_T {tank['R_T']:.4g} ohm, L_T {tank['L_T']:.4g} H, C_p {tank['C_p']:.4g} F, "
           f"mode Q {tank['quality']:.3g}, n {tank['n']:.3f}, AC loop gain {tank['loop_gain']:.3g}")
     print(f"note: swing V_tank {v_tank:.4g} V, V_1 {v_1:.4g} V, oscillating at {f_osc / 1e9:.4g} GHz")
+    if held_devices():
+        print("note: the core is extracted, so g_m1 and the device noise come from the schematic pair and tail cells "
+              "held at the extracted core's bias; the tank runs use the extracted core")
     print(f"tank_r_t_ohm = {tank['R_T']:.5g}")
     print(f"tank_mode_q = {tank['quality']:.4g}")
     print(f"swing_n = {v_1 / v_tank:.4g}")

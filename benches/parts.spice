@@ -1,9 +1,9 @@
 * wakeclk bench parts
 
 * IREF source: a PMOS mirror on its own 1.2 V supply, so VDD never carries it
-.subckt iref_source iref
+.subckt iref_source iref current=50u
 vsupply supply 0 1.2
-iset gate 0 50u
+iset gate 0 {current}
 xref gate gate supply supply sg13_lv_pmos w=4u l=1u ng=2
 xout iref gate supply supply sg13_lv_pmos w=4u l=1u ng=2
 .ends iref_source

@@ -78,8 +78,8 @@ netlists and the waveforms of a clean-clone sign-off run, added F1 to F5.
      - medium
      - The bench injects the seed as a charge of 2.7 pF x 0.5 mV at each EN
        edge, too short for winding current.
-     - Macro bench (startup_90_ns). The model's start-up row is not built
-       yet.
+     - Macro bench (startup_90_ns); the model bench's seed at every corner
+       (row model_startup).
    * - R8
      - The old 4.5 mA tail gate took 15 to 27 ns to charge from IREF.
      - medium

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Write a record of `signoff sim` runs made outside CI (make crossings, make iref-range) into doc/."""
+
+import datetime
+import re
+import sys
+from pathlib import Path
+
+BENCH_ORDER = ["tank", "stability", "detector", "buffer", "oscillator", "macro", "powerdown"]
+
+SETS = {
+    "crossings": {
+        "title": "Crossings",
+        "command": "make -j4 crossings",
+        "config": "design/crossings.toml",
+        "intro": "The locked corners are crossed: process against supply and temperature, and the passives against the transistors.",
+        "groups": {
+            "ss_high_cold": "ss, 1.32 V, -40 C, res and cap wcs",
+            "ff_low_hot": "ff, 1.08 V, 85 C, res and cap bcs",
+            "ss_low_cold_fast_passives": "ss, 1.08 V, -40 C, res and cap bcs",
+            "ff_high_cold_slow_passives": "ff, 1.32 V, -40 C, res and cap wcs",
+        },
+    },
+    "iref": {
+        "title": "IREF range",
+        "command": "make -j6 iref-range",
+        "config": "design/iref_range.toml -D iref=N",
+        "intro": "The benches of the binding rows run at every locked corner with the bench's IREF source set to 40 uA and to 60 uA instead of 50 uA.",
+        "groups": {
+            "40/tt": "IREF 40 uA, tt", "40/slow_cold": "IREF 40 uA, slow_cold", "40/slow_hot": "IREF 40 uA, slow_hot",
+            "40/fast_cold": "IREF 40 uA, fast_cold", "40/fast_hot": "IREF 40 uA, fast_hot",
+            "60/tt": "IREF 60 uA, tt", "60/slow_cold": "IREF 60 uA, slow_cold", "60/slow_hot": "IREF 60 uA, slow_hot",
+            "60/fast_cold": "IREF 60 uA, fast_cold", "60/fast_hot": "IREF 60 uA, fast_hot",
+        },
+    },
+}
+
+
+def section(path, bench):
+    if not path.exists():
+        return ["No log: the run did not happen."]
+    text = [line.rstrip() for line in path.read_text().splitlines() if line.strip()]
+    figures = [line for line in text if re.match(rf"{bench} \S+: ", line)]
+    rows = [re.sub(r" at \S+$", "", line) for line in text if line.startswith("row ")]
+    others = [line for line in text if line not in figures and not line.startswith("row ") and not line.startswith("Not a sign-off")]
+    return ["```"] + (figures or ["(no figures printed)"]) + (rows or ["(no row printed)"]) + others + ["```"]
+
+
+def main():
+    name, logs, out = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    spec = SETS[name]
+    lines = [
+        f"# {spec['title']}",
+        "",
+        f"This file is written by design/sim_report.py from the logs of `{spec['command']}`,",
+        f"which runs `signoff sim {spec['config']} BENCH --corner CORNER --samples 0` for each",
+        "bench and case below. " + spec["intro"],
+        "",
+        "The core is simulated from its extracted layout and the other blocks from their",
+        "schematics. Each section copies what the run printed: its figures, and each row",
+        "that the bench feeds, judged at that corner. A run that printed no row line, or a",
+        "row missed or not measured, is shown as printed. signoff sim words a row \"on the",
+        "schematic\" whenever any block is a schematic; the core's netlist in each run",
+        "folder is its extraction (netlists/core.spice).",
+        "",
+        f"Written on {datetime.date.today().isoformat()}.",
+        "",
+        "| Case | Conditions |",
+        "|---|---|",
+    ]
+    lines += [f"| {group} | {words} |" for group, words in spec["groups"].items()]
+    for group in spec["groups"]:
+        lines += ["", f"## {group}", ""]
+        folder = logs / group
+        benches = sorted((path.stem for path in folder.glob("*.log")), key=lambda b: BENCH_ORDER.index(b) if b in BENCH_ORDER else 99)
+        if not benches:
+            lines += ["No log: no run of this case happened.", ""]
+        for bench in benches:
+            lines += [f"### {bench}", ""] + section(folder / f"{bench}.log", bench) + [""]
+    out.write_text("\n".join(lines).rstrip() + "\n")
+
+
+if __name__ == "__main__":
+    main()

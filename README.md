@@ -32,46 +32,63 @@ phase of the divided clock.
 
 ## Results
 
-The table is spec/table.md of the sign-off run `signoff run
-signoff/wakeclk.toml` (signoff 1.6c) made for this landing on 2026-12-24; its
-verdict was SIGNOFF OPEN, because the parts listed in signoff/pending are not
-built yet. Every figure comes from the schematic (transistor netlists with
-estimated wire loads, the qualifier cosimulated from its RTL) except phase
-noise, which is a model estimate from .op, .noise and the analytical
-expressions. Nothing is extracted yet, because the core is not drawn.
+The transistor figures below are spec/table.md of the clean-clone sign-off run
+`signoff run signoff/wakeclk.toml` of commit 2ee7a22 (signoff 1.6c,
+2026-12-24). In that run the core is simulated from its extracted layout, and
+the tank, the detector and the buffer from their schematics with estimated
+wire loads, with the qualifier cosimulated from its RTL; signoff words such a
+row "met on the schematic" because some blocks are schematics. The model,
+logic and flow rows were added after that run and come from the `signoff sim`
+runs named in doc/datasheet.md. doc/datasheet.md holds the electrical table.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.954 and 1.051 GHz | slow_hot, fast_cold | schematic |
-| Differential tank amplitude, peak | at least 0.6 V | 0.668 V | slow_cold | schematic |
-| Peak drain-to-gate voltage | at most 1.5 V | 1.324 V | fast_cold | schematic |
-| Common-mode loop gain at zero phase | at most 0.5 | 0.042 | fast_cold | schematic |
-| EN to first qualified CLKOUT edge | at most 300 ns | 145 ns | slow_hot | schematic |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 118 ns | tt, sample 7 | schematic |
-| CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | schematic |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.49% | tt, sample 5 | schematic |
-| Power-down current | at most 2 uA | 0.342 uA | fast_hot | schematic |
-| Active power | at most 7 mW | 2.03 mW | tt | schematic |
-| CLKOUT period over tank period, typical | 3.99 to 4.01 | 4.000 | tt | schematic |
-| CLKOUT period over tank period | 3.99 to 4.01 | 4.000 | every corner | schematic |
-| Phase noise at 1 MHz (stretch) | at most -118 dBc/Hz | -129.7 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 50.8 ns | tt | schematic |
+| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.953 and 1.050 GHz | slow_hot, fast_cold | extracted core |
+| Differential tank amplitude, peak | at least 0.6 V | 0.679 V | slow_cold | extracted core |
+| Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
+| Common-mode loop gain at zero phase | at most 0.5 | 0.011 | fast_cold | extracted core |
+| EN to first qualified CLKOUT edge | at most 300 ns | 130.3 ns | slow_cold | extracted core |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 122.2 ns | tt, sample 5 | extracted core |
+| CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | extracted core |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.61% | tt, sample 3 | extracted core |
+| Power-down current | at most 2 uA | 0.362 uA | fast_hot | extracted core |
+| Active power | at most 7 mW | 2.11 mW | tt | extracted core |
+| CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
+| Model start-up against transistors | at most 15% | 3.8% | slow_cold | model and extracted core |
+| Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
+| Qualifier reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
+| Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
+| Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
+| Phase noise at 1 MHz (stretch) | at most -118 dBc/Hz | -129.8 dBc/Hz | tt | model estimate |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 40.8 ns | tt | extracted core |
 
-The project adds rows of its own, which the same run measured:
+The project adds rows of its own, which the same run measured unless noted:
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| det low with 0.10 V a side | det at most 0.1 VDD | 1.4e-5 VDD | fast_hot | schematic |
-| det high with 0.20 V a side | det at least 0.9 VDD | 1.0 VDD | slow_hot | schematic |
+| det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 1.4e-5 VDD | fast_hot | schematic |
+| det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 1.0 VDD | slow_hot | schematic |
 | Unloaded tank, drain impedance per side | 500 to 660 ohm | 503 and 614 ohm | slow_hot, fast_cold | schematic |
 | Unloaded tank, mode Q | 17 to 21 | 17.8 and 19.7 | slow_hot, fast_cold | schematic |
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 4.000 | every corner | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 130.5 ns | slow_cold | extracted core |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 132.5 ns | slow_cold | extracted core |
+| ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
+| EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
+| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.294 V | fast_cold | extracted core |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 114.1 ns | tt | extracted core |
+| Model frequency (later run) | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
+| Core alone, tail current (signoff/core.toml) | 0.8 to 1.4 mA | 0.956 and 1.232 mA | slow_cold, fast_hot | extracted core |
 
-The model's start-up agreement, the qualifier's own bench, its reset test and
-its flow are not built yet. They stand in signoff/pending with every other
-part not built, and CI prints that list.
+signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
+The planted faults are the layout fault core_mirror_strap_over_dummies (caught
+by LVS), the circuit fault differential_tuning_oversized (caught by the
+model's frequency row) and the logic fault qualifier_count_15 (caught by the
+qualifier's bench). The older circuit fault differential_tuning_only is no
+longer caught, because VB lost its own capacitor (doc/notes/fault-differential-tuning-missed.md),
+and it stands in signoff/pending as a listed miss.
 
 ## Excess gain
 
@@ -164,7 +181,8 @@ its range.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice 45
 (with d_cosim and Icarus support), Icarus Verilog, Python 3 with numpy,
-pytest and gdstk, and the IHP SG13G2 PDK under $PDK_ROOT. The layout's PNG is
+pytest and gdstk, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts at
+$FLOW_HOME, and the IHP SG13G2 PDK under $PDK_ROOT. The layout's PNG is
 rendered with KLayout's Python module ($PYTHON_EXE). `signoff` judges every figure
 against the specification's locked limits; only a run whose last line is
 SIGNOFF PASS is signed off.
@@ -174,6 +192,11 @@ SIGNOFF PASS is signed off.
     make layout         # build/gds/core.gds from layout/core.py
     make layout-png     # doc/core_layout.png from the GDS
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
+    make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
+    make plots          # the datasheet's start-up and phase-noise plots
+    make sweep-startup  # the model's start-up over supply and temperature
+    make logic-bench    # the qualifier's bench and reset test
+    make flow           # the qualifier through the stock OpenROAD flow
 
 `make check` builds the qualifier for cosimulation (build/qualifier.vvp) and
 the core's GDS, and installs pytest, numpy and gdstk with pip if they are
@@ -187,11 +210,13 @@ sizes derived from them.
 |---|---|
 | circuits/ | One block a file: tank, pair, tail, bias, core, detector, buffer and the top level wakeclk |
 | rtl/ | The qualifier and its cosimulation wrapper |
+| tb/ | The qualifier's self-checking bench and reset test |
+| flow/ | The qualifier's stock OpenROAD flow script, its config.mk and SDC |
 | benches/ | ngspice decks, their post-processing scripts and the noise command bench |
 | measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures) |
-| model/ | The phase-noise expressions |
+| model/ | The Verilog-A start-up model, its netlist helpers and sweep, and the phase-noise expressions |
 | design/ | gm/ID tables, sizing, and the crossing corners' configuration and report |
 | layout/ | The core's gdstk script and its PNG renderer |
 | signoff/ | The configurations of the macro and of the drawn core, the copied locked limits and the pending list |
 | tests/ | pytest, with tests/cases/ (inputs we wrote) and tests/faults/ (planted faults) |
-| doc/ | The design review table, the crossings, the layout PNG and notes on each design failure |
+| doc/ | The datasheet, the design review table, the crossings and IREF runs, the plots and notes on each design failure |

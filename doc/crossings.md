@@ -1,19 +1,19 @@
 # Crossings
 
-This file is written by design/crossings_report.py from the logs of
-`make -j4 crossings`, which runs `signoff sim design/crossings.toml BENCH
---corner CORNER --samples 0` for each bench and corner below. The core is
-simulated from its extracted layout and the other blocks from their
-schematics. Each section copies what the run printed: its figures, and each
-row of the specification or of the project that the bench feeds, judged at
-that corner. A run that printed no row line, or a row missed or not
-measured, is shown as printed. signoff sim words a row "on the schematic"
-whenever any block is a schematic; the core's netlist in each run folder
-is its extraction (netlists/core.spice).
+This file is written by design/sim_report.py from the logs of `make -j4 crossings`,
+which runs `signoff sim design/crossings.toml BENCH --corner CORNER --samples 0` for each
+bench and case below. The locked corners are crossed: process against supply and temperature, and the passives against the transistors.
+
+The core is simulated from its extracted layout and the other blocks from their
+schematics. Each section copies what the run printed: its figures, and each row
+that the bench feeds, judged at that corner. A run that printed no row line, or a
+row missed or not measured, is shown as printed. signoff sim words a row "on the
+schematic" whenever any block is a schematic; the core's netlist in each run
+folder is its extraction (netlists/core.spice).
 
 Written on 2026-12-24.
 
-| Corner | Process, supply, temperature, passives |
+| Case | Conditions |
 |---|---|
 | ss_high_cold | ss, 1.32 V, -40 C, res and cap wcs |
 | ff_low_hot | ff, 1.08 V, 85 C, res and cap bcs |
