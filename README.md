@@ -84,9 +84,9 @@ The project adds rows of its own, which the same run measured unless noted:
 
 signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
 The planted faults are the layout fault core_mirror_strap_over_dummies (caught
-by LVS), the circuit fault differential_tuning_oversized (caught by the
-model's frequency row) and the logic fault qualifier_count_15 (caught by the
-qualifier's bench). The older circuit fault differential_tuning_only is no
+by LVS), the circuit faults differential_tuning_oversized (caught by the
+model's frequency row) and detector_inputs_swapped (caught by detector_trip),
+and the logic fault qualifier_count_15 (caught by the qualifier's bench). The older circuit fault differential_tuning_only is no
 longer caught, because VB lost its own capacitor (doc/notes/fault-differential-tuning-missed.md),
 and it stands in signoff/pending as a listed miss.
 
