@@ -155,35 +155,8 @@ def operating_point(folder, fingers):
 
 def loop(folder):
     """Differential loop gain broken at the gates, and the gate-to-drain ratio."""
-    body = loads(EN_HIGH, "gpt", "gnt") + """
-vinjp gp gpt dc 0 ac 1
-vinjn gn gnt dc 0 ac 1 180
-iinjp 0 gpt dc 0 ac 0
-iinjn 0 gnt dc 0 ac 0 180
-.control
-set wr_singlescale
-set wr_vecnames
-op
-ac lin 801 0.6g 1.6g
-wrdata loop_voltage.dat v(gpt) v(gp) v(dp)
-alter vinjp acmag = 0
-alter vinjn acmag = 0
-alter iinjp acmag = 1
-alter iinjn acmag = 1
-ac lin 801 0.6g 1.6g
-wrdata loop_current.dat i(vinjp)
-.endc
-"""
-    simulate(folder, "loop", body)
-    voltage = read_wrdata(folder / "loop_voltage.dat")
-    current = read_wrdata(folder / "loop_current.dat")
-    frequency = vector(voltage, "frequency").real
-    t_voltage = vector(voltage, "v(gpt)") / vector(voltage, "v(gp)")
-    into_core = -vector(current, "i(vinjp)")
-    t_current = (into_core - 1.0) / into_core
-    gain = (t_voltage * t_current - 1) / (t_voltage + t_current - 2)
-    ratio = np.abs(vector(voltage, "v(gpt)")) / np.abs(vector(voltage, "v(dp)"))
-    return frequency, gain, ratio
+    simulate(folder, "loop", loads(EN_HIGH, "gpt", "gnt") + noise.LOOP_BREAK)
+    return noise.read_loop(folder)
 
 
 def bias(folder, fingers):

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+from measure.loopgain import loop_gain  # noqa: E402
 from measure.spice_data import DataError, read_wrdata, vector  # noqa: E402
 from measure.waveform import MeasureError, crossings, fundamental, mean_period  # noqa: E402
 from model import phase_noise  # noqa: E402
@@ -127,9 +128,8 @@ print {' '.join(names)}
     return values
 
 
-def loop(folder):
-    """DM loop gain at the gates (voltage then current injection) and the tank ratio n."""
-    body = MACRO_LOADS.format(root=ROOT, gp="gpt", gn="gnt") + """
+# the gates broken in the differential mode, voltage then current injection
+LOOP_BREAK = """
 vinjp gp gpt dc 0 ac 1
 vinjn gn gnt dc 0 ac 1 180
 iinjp 0 gpt dc 0 ac 0
@@ -148,16 +148,24 @@ ac lin 801 0.6g 1.6g
 wrdata loop_current.dat i(vinjp)
 .endc
 """
-    simulate(folder, "loop", body)
+
+
+def read_loop(folder):
+    """DM loop gain at the gates and the gate-to-drain ratio of the tank, from a LOOP_BREAK run."""
     voltage = read_wrdata(folder / "loop_voltage.dat")
     current = read_wrdata(folder / "loop_current.dat")
     frequency = vector(voltage, "frequency").real
     t_voltage = vector(voltage, "v(gpt)") / vector(voltage, "v(gp)")
     into_core = -vector(current, "i(vinjp)")
-    t_current = (into_core - 1.0) / into_core
-    gain = (t_voltage * t_current - 1) / (t_voltage + t_current - 2)
+    gain = loop_gain(t_voltage, (into_core - 1.0) / into_core)
     ratio = np.abs(vector(voltage, "v(gpt)")) / np.abs(vector(voltage, "v(dp)"))
     return frequency, gain, ratio
+
+
+def loop(folder):
+    """DM loop gain at the gates and the tank ratio n, with the macro's loads."""
+    simulate(folder, "loop", MACRO_LOADS.format(root=ROOT, gp="gpt", gn="gnt") + LOOP_BREAK)
+    return read_loop(folder)
 
 
 def tank_from_loop(frequency, gain, ratio, g_m1):
