@@ -43,9 +43,9 @@ netlists and the waveforms of a clean-clone sign-off run, added F1 to F5.
      - high
      - Tuning split between capacitors to VSS and smaller differential ones,
        and no capacitor on the tail node.
-     - Row common_mode_stability (benches/stability.sp) at every corner; the
-       oscillator bench's common-mode kick; the planted fault
-       differential_tuning_only.
+     - Row common_mode_stability (benches/stability.sp) at every corner,
+       worst over VB terminated with 10 fF to 100 pF; the oscillator bench's
+       common-mode kick; the planted fault differential_tuning_only.
    * - R4
      - EN falling pulled VB to VSS at once while the tank rang down for about
        6 ns, so the pair saw up to 2 V from drain to gate at fast_cold.

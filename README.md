@@ -46,7 +46,7 @@ runs named in doc/datasheet.md. doc/datasheet.md holds the electrical table.
 | Frequency, untrimmed | 0.85 to 1.15 GHz | 0.953 and 1.050 GHz | slow_hot, fast_cold | extracted core |
 | Differential tank amplitude, peak | at least 0.6 V | 0.679 V | slow_cold | extracted core |
 | Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
-| Common-mode loop gain at zero phase | at most 0.5 | 0.011 | fast_cold | extracted core |
+| Common-mode loop gain at zero phase, worst VB termination (later run) | at most 0.5 | 0.090 | fast_cold | extracted core |
 | EN to first qualified CLKOUT edge | at most 300 ns | 130.3 ns | slow_cold | extracted core |
 | EN to first qualified edge, 8 mismatch samples | at most 300 ns | 122.2 ns | tt, sample 5 | extracted core |
 | CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | extracted core |
@@ -84,11 +84,18 @@ The project adds rows of its own, which the same run measured unless noted:
 
 signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
 The planted faults are the layout fault core_mirror_strap_over_dummies (caught
-by LVS), the circuit faults differential_tuning_oversized (caught by the
-model's frequency row) and detector_inputs_swapped (caught by detector_trip),
-and the logic fault qualifier_count_15 (caught by the qualifier's bench). The older circuit fault differential_tuning_only is no
-longer caught, because VB lost its own capacitor (doc/notes/fault-differential-tuning-missed.md),
-and it stands in signoff/pending as a listed miss.
+by LVS), the circuit faults differential_tuning_only (caught by
+common_mode_stability), differential_tuning_oversized (caught by the model's
+frequency row) and detector_inputs_swapped (caught by detector_trip), and the
+logic fault qualifier_count_15 (caught by the qualifier's bench).
+
+The stability bench now terminates VB, the centre tap of the gate windings,
+with 10 fF to 100 pF in its common-mode runs and keeps the worst case, because
+the lumped transformer has no capacitance there and a drawn one will. The
+common-mode row above comes from `signoff sim signoff/wakeclk.toml stability`
+at each locked corner after that change (0.074 to 0.090, worst with VB
+shorted). Without the sweep, differential_tuning_only went uncaught
+(doc/notes/fault-differential-tuning-missed.md).
 
 ## Excess gain
 

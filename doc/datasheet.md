@@ -77,7 +77,7 @@ RTL. Transistor figures are from the clean-clone sign-off run `signoff run signo
 | Oscillation frequency | 0.953 GHz (slow_hot) | 0.998 GHz | 1.050 GHz (fast_cold) | 0.85 to 1.15 GHz | extracted |
 | Differential tank amplitude, peak | 0.679 V (slow_cold) | 0.847 V | | at least 0.6 V at slow | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
-| Common-mode loop gain | | | 0.011 (fast_cold) | at most 0.5 | extracted |
+| Common-mode loop gain, worst VB termination | | 0.074 | 0.090 (fast_cold) | at most 0.5 | extracted, later run |
 | EN to first qualified CLKOUT edge | 102.7 ns | | 130.3 ns (slow_cold) | at most 300 ns | extracted |
 | Same, 8 mismatch samples at tt | 111.1 ns | | 122.2 ns | at most 300 ns | extracted |
 | CLKOUT duty cycle | 49.61% (mismatch) | | 50.28% (mismatch) | 45 to 55% | extracted |
@@ -88,6 +88,10 @@ RTL. Transistor figures are from the clean-clone sign-off run `signoff run signo
 | Phase noise at 1 MHz | | -129.8 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
 | Start-up time, model against transistors | | 2.4% | 3.8% (slow_cold) | at most 15% | model and extracted |
 | Core area | | 1129 um2 | | | layout |
+
+The common-mode loop gain is the worst over VB, the gate windings' centre tap, terminated with 10 fF to 100 pF. It
+comes from later runs of `signoff sim signoff/wakeclk.toml stability` at each locked corner. The worst case at every
+corner has VB shorted.
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench takes the
 pair's operating point, its drain noise from .noise, the loaded tank from an AC run and the swing from a transient,
