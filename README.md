@@ -32,21 +32,20 @@ phase of the divided clock.
 
 ## Results
 
-The transistor figures below are spec/table.md of the clean-clone sign-off run
-`signoff run signoff/wakeclk.toml` of commit 2ee7a22 (signoff 1.6c,
-2026-12-24). In that run the core is simulated from its extracted layout, and
-the tank, the detector and the buffer from their schematics with estimated
-wire loads, with the qualifier cosimulated from its RTL; signoff words such a
-row "met on the schematic" because some blocks are schematics. The model,
-logic and flow rows were added after that run and come from the `signoff sim`
-runs named in doc/datasheet.md. doc/datasheet.md holds the electrical table.
+The figures below are spec/table.md of the clean-clone sign-off runs of
+signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 63fedac
+(signoff 1.6c, 2026-12-24). In those runs the core is simulated from its
+extracted layout, and the tank, the detector and the buffer from their
+schematics with estimated wire loads, with the qualifier cosimulated from its
+RTL. signoff words such a row "met on the schematic" because some blocks are
+schematics. doc/datasheet.md holds the electrical table.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Frequency, untrimmed | 0.85 to 1.15 GHz | 0.953 and 1.050 GHz | slow_hot, fast_cold | extracted core |
 | Differential tank amplitude, peak | at least 0.6 V | 0.679 V | slow_cold | extracted core |
 | Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
-| Common-mode loop gain at zero phase, worst VB termination (later run) | at most 0.5 | 0.090 | fast_cold | extracted core |
+| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.090 | fast_cold | extracted core |
 | EN to first qualified CLKOUT edge | at most 300 ns | 130.3 ns | slow_cold | extracted core |
 | EN to first qualified edge, 8 mismatch samples | at most 300 ns | 122.2 ns | tt, sample 5 | extracted core |
 | CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | extracted core |
@@ -79,7 +78,7 @@ The project adds rows of its own, which the same run measured unless noted:
 | EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
 | Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.294 V | fast_cold | extracted core |
 | VDD ramp with EN low, then EN to clock | at most 300 ns | 114.1 ns | tt | extracted core |
-| Model frequency (later run) | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
+| Model frequency | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
 | Core alone, tail current (signoff/core.toml) | 0.8 to 1.4 mA | 0.956 and 1.232 mA | slow_cold, fast_hot | extracted core |
 
 signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
@@ -92,9 +91,8 @@ logic fault qualifier_count_15 (caught by the qualifier's bench).
 The stability bench now terminates VB, the centre tap of the gate windings,
 with 10 fF to 100 pF in its common-mode runs and keeps the worst case, because
 the lumped transformer has no capacitance there and a drawn one will. The
-common-mode row above comes from `signoff sim signoff/wakeclk.toml stability`
-at each locked corner after that change (0.074 to 0.090, worst with VB
-shorted). Without the sweep, differential_tuning_only went uncaught
+common-mode row above reads 0.074 to 0.090 over the corners, worst with VB
+shorted. Without the sweep, differential_tuning_only went uncaught
 (doc/notes/fault-differential-tuning-missed.md).
 
 ## Excess gain

@@ -69,15 +69,15 @@ through the ramp qualified early, with VDD at 0.88 V and the tank at 88% of its 
 Figures are the worst over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) unless a corner is
 named. The source says which netlist made each one. "Extracted" means the drawn core from its layout extraction, with
 the tank, the detector and the buffer as schematics with estimated wire loads and the qualifier cosimulated from its
-RTL. Transistor figures are from the clean-clone sign-off run `signoff run signoff/wakeclk.toml` of commit 2ee7a22
-(signoff 1.6c, 2026-12-24), unless a row names another run.
+RTL. Transistor figures are from the clean-clone sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit
+63fedac (signoff 1.6c, 2026-12-24), unless a row names another run.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
 | Oscillation frequency | 0.953 GHz (slow_hot) | 0.998 GHz | 1.050 GHz (fast_cold) | 0.85 to 1.15 GHz | extracted |
 | Differential tank amplitude, peak | 0.679 V (slow_cold) | 0.847 V | | at least 0.6 V at slow | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
-| Common-mode loop gain, worst VB termination | | 0.074 | 0.090 (fast_cold) | at most 0.5 | extracted, later run |
+| Common-mode loop gain, worst VB termination | | 0.074 | 0.090 (fast_cold) | at most 0.5 | extracted |
 | EN to first qualified CLKOUT edge | 102.7 ns | | 130.3 ns (slow_cold) | at most 300 ns | extracted |
 | Same, 8 mismatch samples at tt | 111.1 ns | | 122.2 ns | at most 300 ns | extracted |
 | CLKOUT duty cycle | 49.61% (mismatch) | | 50.28% (mismatch) | 45 to 55% | extracted |
@@ -89,9 +89,8 @@ RTL. Transistor figures are from the clean-clone sign-off run `signoff run signo
 | Start-up time, model against transistors | | 2.4% | 3.8% (slow_cold) | at most 15% | model and extracted |
 | Core area | | 1129 um2 | | | layout |
 
-The common-mode loop gain is the worst over VB, the gate windings' centre tap, terminated with 10 fF to 100 pF. It
-comes from later runs of `signoff sim signoff/wakeclk.toml stability` at each locked corner. The worst case at every
-corner has VB shorted.
+The common-mode loop gain is the worst over VB, the gate windings' centre tap, terminated with 10 fF to 100 pF. The
+worst case at every corner has VB shorted.
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis. The noise bench takes the
 pair's operating point, its drain noise from .noise, the loaded tank from an AC run and the swing from a transient,

@@ -50,5 +50,6 @@ from the wire load to the short, so it does not depend on how VB is
 terminated.
 
 The fault is caught again. A configuration with only this bench, its row and
-the fault reported the fault check passed (`signoff run` of a development
-configuration, 22 s). The CI run named in the README confirms it.
+the fault passed its fault check (`signoff run` of a development
+configuration, 22 s). In the clean-clone sign-off run of commit 63fedac, the
+faults check passed 4 of 4 and the common-mode row read 0.074 to 0.090.
