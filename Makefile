@@ -94,6 +94,14 @@ plots: deps logic layout model
 	$(PYTHON) design/plots.py startup $(BUILD)/plots/model/spec/model/tt doc/startup_envelope.png
 	$(PYTHON) design/plots.py noise $(BUILD)/plots/noise/spec/noise/tt doc/phase_noise.png
 
+# The datasheet's trim plot from the trim_curve runs of a sign-off run at the
+# five corners (make trim-plot TRIM_RUN=FOLDER/spec/trim_curve)
+TRIM_RUN ?= $(BUILD)/signoff/wakeclk/spec/trim_curve
+.PHONY: trim-plot
+trim-plot: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) design/plots.py trim $(TRIM_RUN) doc/trim_curve.png
+
 # The start-up model, compiled for ngspice's OSDI, and its sweep over supply
 # and temperature outside CI (make sweep-startup)
 OPENVAF ?= openvaf

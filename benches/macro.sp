@@ -20,7 +20,11 @@ ben en_ramp 0 v = {vdd} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((t
 + + max(min((time - v(rise2)) / 100p, 1), 0) - max(min((time - v(fall2)) / 100p, 1), 0))
 xen en en_ramp vload 0 sg13g2_buf_1
 
-xdut vdd 0 en iref clkout ready wakeclk
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
+
+* trim code, 32 untrimmed unless a row sets another
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
@@ -29,13 +33,13 @@ xready_load ready vload 0 output_load
 * of a 1 mV differential step. It lasts 200 ps, too short for the windings to
 * take current, so the imbalance starts on the capacitors alone.
 .param seed_charge = {2.7p * 0.5m}
-bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(rise1) - 100p) / 100p, 1), 0)
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(rise1) - 100p) / 100p, 1), 0)
 + + max(min((time - v(rise2)) / 100p, 1), 0) - max(min((time - v(rise2) - 100p) / 100p, 1), 0))
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.nbias) v(xdut.vb) i(vdd)
+save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.nbias) v(xdut.xmacro.vb) i(vdd)
 
 * first burst: run to READY, then count twelve CLKOUT rising edges
 stop when v(ready) > 0.5
@@ -85,10 +89,10 @@ resume
 let en = v(en)
 let ready = v(ready)
 let clkout = v(clkout)
-let tank = v(xdut.dp) - v(xdut.dn)
+let tank = v(xdut.xmacro.dp) - v(xdut.xmacro.dn)
 let idd = -i(vdd)
-let nbias = v(xdut.nbias)
-let vb = v(xdut.vb)
+let nbias = v(xdut.xmacro.nbias)
+let vb = v(xdut.xmacro.vb)
 wrdata macro.dat en ready clkout tank idd nbias vb
 rusage time
 quit

@@ -18,30 +18,34 @@ ben en_ramp 0 v = {vdd} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((t
 + + max(min((time - v(rise2)) / 100p, 1), 0))
 xen en en_ramp vload 0 sg13g2_buf_1
 
-xdut vdd 0 en iref clkout ready wakeclk
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
+
+* trim code, 32 untrimmed unless a row sets another
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
 * 1 mV seed on each EN rising ramp, as in the whole-macro bench
 .param seed_charge = {2.7p * 0.5m}
-bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(rise1) - 100p) / 100p, 1), 0)
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(rise1) - 100p) / 100p, 1), 0)
 + + max(min((time - v(rise2)) / 100p, 1), 0) - max(min((time - v(rise2) - 100p) / 100p, 1), 0))
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.det) v(xdut.ckdiv) i(vdd)
+save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.det) v(xdut.xmacro.ckdiv) i(vdd)
 
 * aborted burst: EN falls 8 ckdiv cycles after det rises, halfway through the count
-stop when v(xdut.det) > 0.5
+stop when v(xdut.xmacro.det) > 0.5
 tran 10p 800n 0 10p
 let cycles = 0
 while cycles < 8
   delete all
-  stop when v(xdut.ckdiv) < 0.3
+  stop when v(xdut.xmacro.ckdiv) < 0.3
   resume
   delete all
-  stop when v(xdut.ckdiv) > 0.6
+  stop when v(xdut.xmacro.ckdiv) > 0.6
   resume
   let cycles = cycles + 1
 end
@@ -78,9 +82,9 @@ resume
 let en = v(en)
 let ready = v(ready)
 let clkout = v(clkout)
-let tank = v(xdut.dp) - v(xdut.dn)
-let det = v(xdut.det)
-let ckdiv = v(xdut.ckdiv)
+let tank = v(xdut.xmacro.dp) - v(xdut.xmacro.dn)
+let det = v(xdut.xmacro.det)
+let ckdiv = v(xdut.xmacro.ckdiv)
 let idd = -i(vdd)
 wrdata mode_recount.dat en ready clkout tank det ckdiv idd
 rusage time

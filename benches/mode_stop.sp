@@ -15,18 +15,22 @@ vfall fall 0 1
 ben en_ramp 0 v = {vdd} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(fall)) / 100p, 1), 0))
 xen en en_ramp vload 0 sg13g2_buf_1
 
-xdut vdd 0 en iref clkout ready wakeclk
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
+
+* trim code, 32 untrimmed unless a row sets another
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
 * 1 mV seed on the EN rising ramp, as in the whole-macro bench
 .param seed_charge = {2.7p * 0.5m}
-bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(ready) v(clkout) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) i(vdd)
+save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) i(vdd)
 
 * READY and twelve CLKOUT rising edges
 stop when v(ready) > 0.5
@@ -59,9 +63,9 @@ resume
 let en = v(en)
 let ready = v(ready)
 let clkout = v(clkout)
-let tank = v(xdut.dp) - v(xdut.dn)
-let vdg_p = v(xdut.dp) - v(xdut.gp)
-let vdg_n = v(xdut.dn) - v(xdut.gn)
+let tank = v(xdut.xmacro.dp) - v(xdut.xmacro.dn)
+let vdg_p = v(xdut.xmacro.dp) - v(xdut.gp)
+let vdg_n = v(xdut.xmacro.dn) - v(xdut.gn)
 let idd = -i(vdd)
 wrdata mode_stop.dat en ready clkout tank vdg_p vdg_n idd
 rusage time

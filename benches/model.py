@@ -9,9 +9,7 @@ turning on from EN for the bias time constants and the tail current.
 import argparse
 import importlib.util
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +19,8 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 
 import numpy as np  # noqa: E402
 
-from measure import startup  # noqa: E402
+from measure import ngspice, startup  # noqa: E402
+from measure.ngspice import BenchError, printed  # noqa: E402
 from measure.spice_data import DataError, read_wrdata, vector  # noqa: E402
 from measure.waveform import MeasureError, crossings  # noqa: E402
 from model.netlist import NetlistError, pair_devices  # noqa: E402
@@ -29,7 +28,7 @@ from model.netlist import NetlistError, pair_devices  # noqa: E402
 _spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
 noise = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(noise)
-BenchError, printed, tank_from_loop = noise.BenchError, noise.printed, noise.tank_from_loop
+tank_from_loop = noise.tank_from_loop
 
 MODEL_SOURCE = ROOT / "model" / "startup.va"
 MODEL_OSDI = ROOT / "build" / "startup.osdi"
@@ -40,43 +39,6 @@ SEED_V = 1e-3
 BIAS_RUN = 60e-9
 STEP = 10e-12
 QUIET_SWING = 10e-3
-STDCELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_2")
-
-# everything around the core and tank, as the top level and the macro bench have it
-LOADS = """
-.include {root}/benches/parts.spice
-.include stdcells.spice
-vdd vdd 0 {{vdd}}
-vload vload 0 {{vdd}}
-xiref iref iref_source
-{en_source}
-xen en en_ramp vload 0 sg13g2_buf_1
-xenb enb en vdd 0 sg13g2_inv_1
-xeni eni enb vdd 0 sg13g2_inv_2
-vclk_en_source clk_en_source 0 0
-xclk_en clk_en clk_en_source vdd 0 sg13g2_buf_1
-
-* the tank's supply through a sense source, so its current is the tail current
-vtank_supply vdd tank_supply 0
-xcore dp dn gp gn vb nbias iref eni enb vdd 0 core
-xtank dp dn {gate_p} {gate_n} tank_supply vb 0 tank
-xdetector gp gn vb ckdiv eni enb nbias det vdd 0 detector
-xbuffer gp gn ckdiv clk_en eni enb nbias clkout vdd 0 buffer
-xclkout_load clkout vload 0 output_load
-
-cwdp dp 0 15f
-cwdn dn 0 15f
-cwgp gp 0 15f
-cwgn gn 0 15f
-cwvb vb 0 10f
-cwnbias nbias 0 20f
-cweni eni 0 10f
-cwenb enb 0 10f
-cwckdiv ckdiv 0 10f
-cwdet det 0 5f
-cwclk_en clk_en 0 5f
-"""
-
 EN_HIGH = "ven en_ramp 0 {vdd}"
 EN_EDGE = f"ven en_ramp 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + EN_RAMP} {{vdd}})"
 
@@ -84,44 +46,12 @@ EN_EDGE = f"ven en_ramp 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + EN_RAMP} {{vdd}})"
 # into dp and out of dn during the EN ramp, before the windings take current.
 SEED = f"""
 .param seed_charge = {{2.7p * 0.5m}}
-bseed dn dp i = {{seed_charge / 100p}} * (max(min((time - {EN_TIME}) / 100p, 1), 0) - max(min((time - {EN_TIME} - 100p) / 100p, 1), 0))
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {{seed_charge / 100p}} * (max(min((time - {EN_TIME}) / 100p, 1), 0) - max(min((time - {EN_TIME} - 100p) / 100p, 1), 0))
 """
 
 
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"osdi {MODEL_OSDI}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(folder, name, body):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = f"wakeclk model bench, {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n".replace("\n.endc", "\nquit\n.endc")
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise BenchError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
-    return result.stdout
-
-
-def stdcells(folder):
-    """The kit cells that the bench places and the blocks do not already bring."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-    text = library.read_text()
-    blocks = []
-    for name in STDCELLS:
-        if f".subckt {name} " in netlist:
-            continue
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{name} is not in {library}")
-        blocks.append(match.group(0))
-    (folder / "stdcells.spice").write_text("* kit cells placed by the model bench\n" + "\n".join(blocks) + "\n")
+    return ngspice.simulate(folder, "model", name, body)
 
 
 def check_model():
@@ -131,13 +61,13 @@ def check_model():
         raise BenchError(f"{MODEL_OSDI.relative_to(ROOT)} is older than {MODEL_SOURCE.relative_to(ROOT)} (make model)")
 
 
-def loads(en_source, gate_p="gp", gate_n="gn"):
-    return LOADS.format(root=ROOT, en_source=en_source, gate_p=gate_p, gate_n=gate_n)
+# the tail current as the drain windings carry it, from VDD into the drains
+TAIL = "-(i(l.{dut}.xtank.ldp) + i(l.{dut}.xtank.ldn))"
 
 
-def pair_fingers():
+def pair_fingers(dut):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    return pair_devices(netlist.read_text(), ROOT)
+    return pair_devices(netlist.read_text(), ROOT, instance=f"{dut}.xcore")
 
 
 def operating_point(folder, fingers):
@@ -146,7 +76,8 @@ def operating_point(folder, fingers):
     names = [f"{quantity}{k}" for quantity in ("gm", "gds", "id") for k in count] + ["itail"]
     lets = [f"let {quantity}{k} = @{name}[{parameter}]" for quantity, parameter in (("gm", "gm"), ("gds", "gds"), ("id", "ids"))
             for k, name in enumerate(fingers)]
-    body = loads(EN_HIGH) + "\n.control\nop\n" + "\n".join(lets) + "\nlet itail = i(vtank_supply)\n"
+    loads, dut = ngspice.macro(EN_HIGH)
+    body = loads + "\n.control\nop\n" + "\n".join(lets) + f"\nlet itail = {TAIL.format(dut=dut)}\n"
     body += "print " + " ".join(names) + "\n.endc\n"
     values = printed(simulate(folder, "op", body), names)
     g_m, g_ds, side = (sum(values[f"{quantity}{k}"] for k in count) for quantity in ("gm", "gds", "id"))
@@ -155,7 +86,8 @@ def operating_point(folder, fingers):
 
 def loop(folder):
     """Differential loop gain broken at the gates, and the gate-to-drain ratio."""
-    simulate(folder, "loop", loads(EN_HIGH, "gpt", "gnt") + noise.LOOP_BREAK)
+    loads, _ = ngspice.macro(EN_HIGH, tank_gates=("gpt", "gnt"), logic=ngspice.QUALIFIER_HELD)
+    simulate(folder, "loop", loads + noise.LOOP_BREAK)
     return noise.read_loop(folder)
 
 
@@ -169,16 +101,18 @@ def bias(folder, fingers):
     """
     total = " + ".join(f"@{name}[gm]" for name in fingers)
     saves = " ".join(f"@{name}[gm]" for name in fingers)
-    body = loads(EN_EDGE, "gn", "gp") + f"""
+    loads, dut = ngspice.macro(EN_EDGE, tank_gates=("gn", "gp"))
+    tail = TAIL.format(dut=dut)
+    body = loads + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(dp) v(dn) i(vtank_supply) {saves}
+save v(en) v({dut}.dp) v({dut}.dn) i(l.{dut}.xtank.ldp) i(l.{dut}.xtank.ldn) {saves}
 tran {STEP} {EN_TIME + BIAS_RUN} 0 {STEP}
 let en = v(en)
 let gm = {total}
-let itail = i(vtank_supply)
-let tank = v(dp) - v(dn)
+let itail = {tail}
+let tank = v({dut}.dp) - v({dut}.dn)
 wrdata bias.dat en gm itail tank
 .endc
 """
@@ -232,14 +166,15 @@ wrdata model.dat en tank envelope
 
 
 def transistor_run(folder, stop):
-    body = loads(EN_EDGE) + SEED + f"""
+    loads, dut = ngspice.macro(EN_EDGE)
+    body = loads + SEED + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(dp) v(dn)
+save v(en) v({dut}.dp) v({dut}.dn)
 tran {STEP} {stop} 0 {STEP}
 let en = v(en)
-let tank = v(dp) - v(dn)
+let tank = v({dut}.dp) - v({dut}.dn)
 wrdata transistors.dat en tank
 .endc
 """
@@ -257,21 +192,18 @@ def main():
     parser.add_argument("--model-only", action="store_true", help="skip the transistors' start-up")
     options = parser.parse_args()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    folder.mkdir(parents=True, exist_ok=True)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         check_model()
-        spiceinit(folder)
-        stdcells(folder)
-        fingers = pair_fingers()
+        folder = ngspice.bench_folder([MODEL_OSDI])
+        fingers = pair_fingers("xdut.xmacro")
 
         g_m1, g_ds, side_current, op_tail = operating_point(folder, fingers)
         frequency, gain, ratio = loop(folder)
         tank = tank_from_loop(frequency, gain, ratio, g_m1)
         tank["f0"] = startup.peak_frequency(frequency, gain)
         gate_ratio = tank["n"] / (1.0 - tank["n"])
-        tau_bias, tau_delay, i_tail, bias_swing = bias_figures(bias(folder, fingers), vdd, 1.0 / tank["f0"])
+        tau_bias, tau_delay, i_tail, bias_swing = bias_figures(bias(folder, pair_fingers("xdut")), vdd, 1.0 / tank["f0"])
         if bias_swing > QUIET_SWING:
             raise MeasureError(f"the tank swung {bias_swing * 1e3:.3g} mV in the bias run, so the pair was not at rest")
 

@@ -10,7 +10,6 @@ Section 2.
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +18,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+from measure import ngspice  # noqa: E402
 from measure.loopgain import loop_gain  # noqa: E402
+from measure.ngspice import BenchError, printed  # noqa: E402
 from measure.spice_data import DataError, read_wrdata, vector  # noqa: E402
 from measure.waveform import MeasureError, crossings, fundamental, mean_period  # noqa: E402
 from model import phase_noise  # noqa: E402
@@ -28,63 +29,23 @@ PAIR = "n.xpair.xm1a.nsg13_lv_nmos"
 FLICKER_POINTS_HZ = (1e5, 1e6, 1e7)
 KELVIN = 273.15
 
-MACRO_LOADS = """
-.include {root}/benches/parts.spice
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-venb enb 0 0
-vclk_en clk_en 0 0
-xiref iref iref_source
-xcore dp dn gp gn vb nbias iref en enb vdd 0 core
-xtank dp dn {gp} {gn} vdd vb 0 tank
-xdetector gp gn vb ckdiv en enb nbias det vdd 0 detector
-xbuffer gp gn ckdiv clk_en en enb nbias clkout vdd 0 buffer
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+EN_HIGH = "ven en_ramp 0 {vdd}"
 
 
 def simulate(folder, name, body):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = f"wakeclk noise bench, {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n".replace("\n.endc", "\nquit\n.endc")
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M)
-    if failed:
-        raise BenchError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
-    return result.stdout
-
-
-def printed(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-        if not match:
-            raise BenchError(f"no value of {name} was printed")
-        values[name] = float(match.group(1))
-    return values
+    return ngspice.simulate(folder, "noise", name, body)
 
 
 def operating_point(folder):
     """Bias nodes of the loaded core, which may be extracted and so has no device names to probe."""
     names = ["vb", "vtail", "vnbias"]
-    body = MACRO_LOADS.format(root=ROOT, gp="gp", gn="gn") + f"""
+    loads, dut = ngspice.macro(EN_HIGH)
+    body = loads + f"""
 .control
 op
-let vb = v(vb)
-let vtail = v(xcore.tail)
-let vnbias = v(nbias)
+let vb = v({dut}.vb)
+let vtail = v({dut}.xcore.tail)
+let vnbias = v({dut}.nbias)
 print {' '.join(names)}
 .endc
 """
@@ -139,7 +100,7 @@ set wr_singlescale
 set wr_vecnames
 op
 ac lin 801 0.6g 1.6g
-wrdata loop_voltage.dat v(gpt) v(gp) v(dp)
+wrdata loop_voltage.dat v(gpt) v(gp) v(xdut.dp)
 alter vinjp acmag = 0
 alter vinjn acmag = 0
 alter iinjp acmag = 1
@@ -158,13 +119,14 @@ def read_loop(folder):
     t_voltage = vector(voltage, "v(gpt)") / vector(voltage, "v(gp)")
     into_core = -vector(current, "i(vinjp)")
     gain = loop_gain(t_voltage, (into_core - 1.0) / into_core)
-    ratio = np.abs(vector(voltage, "v(gpt)")) / np.abs(vector(voltage, "v(dp)"))
+    ratio = np.abs(vector(voltage, "v(gpt)")) / np.abs(vector(voltage, "v(xdut.dp)"))
     return frequency, gain, ratio
 
 
 def loop(folder):
     """DM loop gain at the gates and the tank ratio n, with the macro's loads."""
-    simulate(folder, "loop", MACRO_LOADS.format(root=ROOT, gp="gpt", gn="gnt") + LOOP_BREAK)
+    loads, _ = ngspice.macro(EN_HIGH, tank_gates=("gpt", "gnt"), logic=ngspice.QUALIFIER_HELD)
+    simulate(folder, "loop", loads + LOOP_BREAK)
     return read_loop(folder)
 
 
@@ -229,16 +191,17 @@ wrdata tail_noise.dat onoise_spectrum
 
 def swing(folder, f0):
     """Fundamental amplitudes of the drain-to-gate and gate-to-source voltages in steady state."""
-    body = MACRO_LOADS.format(root=ROOT, gp="gp", gn="gn") + """
-ikick dn dp pulse(0 1m 1n 10p 10p 40p)
+    loads, dut = ngspice.macro(EN_HIGH)
+    body = loads + f"""
+ikick {dut}.dn {dut}.dp pulse(0 1m 1n 10p 10p 40p)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dp) v(dn) v(gp) v(xcore.tail)
+save v({dut}.dp) v({dut}.dn) v(xdut.gp) v({dut}.xcore.tail)
 tran 5p 100n 0 5p
-let drain_gate = v(dp) - v(gp)
-let gate_source = v(gp) - v(xcore.tail)
-let tank = v(dp) - v(dn)
+let drain_gate = v({dut}.dp) - v(xdut.gp)
+let gate_source = v(xdut.gp) - v({dut}.xcore.tail)
+let tank = v({dut}.dp) - v({dut}.dn)
 wrdata swing.dat drain_gate gate_source tank
 .endc
 """
@@ -268,10 +231,8 @@ def write_inputs(path, values):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        spiceinit(folder)
+        folder = ngspice.bench_folder()
         op = device_point(folder, operating_point(folder))
         frequency, gain, ratio = loop(folder)
         tank = tank_from_loop(frequency, gain, ratio, op["gm"])

@@ -13,28 +13,53 @@ xiref iref iref_source
 ven en_ramp 0 pwl(0 0 0.1n 0 0.2n {vdd} 120n {vdd} 120.1n 0)
 xen en en_ramp vload 0 sg13g2_buf_1
 
-xdut vdd 0 en iref clkout ready wakeclk
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
+
+* trim code, 32 untrimmed unless a row sets another
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
 * kicks once the bias has settled: 50 fC differential, 100 fC common mode on both drains
-ikick_dm xdut.dn xdut.dp pulse(0 1m 20n 10p 10p 40p)
-ikick_cmp 0 xdut.dp pulse(0 2m 20n 10p 10p 40p)
-ikick_cmn 0 xdut.dn pulse(0 2m 20n 10p 10p 40p)
+ikick_dm xdut.xmacro.dn xdut.xmacro.dp pulse(0 1m 20n 10p 10p 40p)
+ikick_cmp 0 xdut.xmacro.dp pulse(0 2m 20n 10p 10p 40p)
+ikick_cmn 0 xdut.xmacro.dn pulse(0 2m 20n 10p 10p 40p)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn) v(xdut.xcore.tail) v(xdut.nbias) v(xdut.xdetector.nbias_f)
+save v(en) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) v(xdut.xmacro.xcore.tail) v(xdut.xmacro.nbias) v(xdut.xmacro.xdetector.nbias_f)
+
+* the bank's inner nodes and switch gates, for the stress on its switches
+save v(xdut.xmacro.xtrim.xd0.vp) v(xdut.xmacro.xtrim.xd0.vn) v(xdut.xmacro.xtrim.xd0.ap)
+save v(xdut.xmacro.xtrim.xd0.an) v(xdut.xmacro.xtrim.xd1.vp) v(xdut.xmacro.xtrim.xd1.vn)
+save v(xdut.xmacro.xtrim.xd1.ap) v(xdut.xmacro.xtrim.xd1.an) v(xdut.xmacro.xtrim.xd2.vp)
+save v(xdut.xmacro.xtrim.xd2.vn) v(xdut.xmacro.xtrim.xd2.ap) v(xdut.xmacro.xtrim.xd2.an)
+save v(xdut.xmacro.xtrim.xd3.vp) v(xdut.xmacro.xtrim.xd3.vn) v(xdut.xmacro.xtrim.xd3.ap)
+save v(xdut.xmacro.xtrim.xd3.an) v(xdut.xmacro.xtrim.xd4.vp) v(xdut.xmacro.xtrim.xd4.vn)
+save v(xdut.xmacro.xtrim.xd4.ap) v(xdut.xmacro.xtrim.xd4.an) v(xdut.xmacro.xtrim.xd5.vp)
+save v(xdut.xmacro.xtrim.xd5.vn) v(xdut.xmacro.xtrim.xd5.ap) v(xdut.xmacro.xtrim.xd5.an)
+save v(xdut.xmacro.xtrim.xg0.vp) v(xdut.xmacro.xtrim.xg0.vn) v(xdut.xmacro.xtrim.xg0.ap)
+save v(xdut.xmacro.xtrim.xg0.an) v(xdut.xmacro.xtrim.xg1.vp) v(xdut.xmacro.xtrim.xg1.vn)
+save v(xdut.xmacro.xtrim.xg1.ap) v(xdut.xmacro.xtrim.xg1.an) v(xdut.xmacro.xtrim.xg2.vp)
+save v(xdut.xmacro.xtrim.xg2.vn) v(xdut.xmacro.xtrim.xg2.ap) v(xdut.xmacro.xtrim.xg2.an)
+save v(xdut.xmacro.xtrim.xg3.vp) v(xdut.xmacro.xtrim.xg3.vn) v(xdut.xmacro.xtrim.xg3.ap)
+save v(xdut.xmacro.xtrim.xg3.an) v(xdut.xmacro.xtrim.xg4.vp) v(xdut.xmacro.xtrim.xg4.vn)
+save v(xdut.xmacro.xtrim.xg4.ap) v(xdut.xmacro.xtrim.xg4.an) v(xdut.xmacro.xtrim.xg5.vp)
+save v(xdut.xmacro.xtrim.xg5.vn) v(xdut.xmacro.xtrim.xg5.ap) v(xdut.xmacro.xtrim.xg5.an)
+save v(xdut.xmacro.xtrim.tb0) v(xdut.xmacro.xtrim.tb1) v(xdut.xmacro.xtrim.tb2)
+save v(xdut.xmacro.xtrim.tb3) v(xdut.xmacro.xtrim.tb4) v(xdut.xmacro.xtrim.tb5)
 tran 5p 160n 0 5p
 let en = v(en)
-let tank = v(xdut.dp) - v(xdut.dn)
-let vdg_p = v(xdut.dp) - v(xdut.gp)
-let vdg_n = v(xdut.dn) - v(xdut.gn)
-let tail = v(xdut.xcore.tail)
-let nbias = v(xdut.nbias)
-let nbias_copy = v(xdut.xdetector.nbias_f)
+let tank = v(xdut.xmacro.dp) - v(xdut.xmacro.dn)
+let vdg_p = v(xdut.xmacro.dp) - v(xdut.gp)
+let vdg_n = v(xdut.xmacro.dn) - v(xdut.gn)
+let tail = v(xdut.xmacro.xcore.tail)
+let nbias = v(xdut.xmacro.nbias)
+let nbias_copy = v(xdut.xmacro.xdetector.nbias_f)
 wrdata oscillator.dat en tank vdg_p vdg_n tail nbias nbias_copy
+wrdata oscillator_bank.dat v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) v(xdut.xmacro.xtrim.xd0.vp) v(xdut.xmacro.xtrim.xd0.vn) v(xdut.xmacro.xtrim.xd0.ap) v(xdut.xmacro.xtrim.xd0.an) v(xdut.xmacro.xtrim.xd1.vp) v(xdut.xmacro.xtrim.xd1.vn) v(xdut.xmacro.xtrim.xd1.ap) v(xdut.xmacro.xtrim.xd1.an) v(xdut.xmacro.xtrim.xd2.vp) v(xdut.xmacro.xtrim.xd2.vn) v(xdut.xmacro.xtrim.xd2.ap) v(xdut.xmacro.xtrim.xd2.an) v(xdut.xmacro.xtrim.xd3.vp) v(xdut.xmacro.xtrim.xd3.vn) v(xdut.xmacro.xtrim.xd3.ap) v(xdut.xmacro.xtrim.xd3.an) v(xdut.xmacro.xtrim.xd4.vp) v(xdut.xmacro.xtrim.xd4.vn) v(xdut.xmacro.xtrim.xd4.ap) v(xdut.xmacro.xtrim.xd4.an) v(xdut.xmacro.xtrim.xd5.vp) v(xdut.xmacro.xtrim.xd5.vn) v(xdut.xmacro.xtrim.xd5.ap) v(xdut.xmacro.xtrim.xd5.an) v(xdut.xmacro.xtrim.xg0.vp) v(xdut.xmacro.xtrim.xg0.vn) v(xdut.xmacro.xtrim.xg0.ap) v(xdut.xmacro.xtrim.xg0.an) v(xdut.xmacro.xtrim.xg1.vp) v(xdut.xmacro.xtrim.xg1.vn) v(xdut.xmacro.xtrim.xg1.ap) v(xdut.xmacro.xtrim.xg1.an) v(xdut.xmacro.xtrim.xg2.vp) v(xdut.xmacro.xtrim.xg2.vn) v(xdut.xmacro.xtrim.xg2.ap) v(xdut.xmacro.xtrim.xg2.an) v(xdut.xmacro.xtrim.xg3.vp) v(xdut.xmacro.xtrim.xg3.vn) v(xdut.xmacro.xtrim.xg3.ap) v(xdut.xmacro.xtrim.xg3.an) v(xdut.xmacro.xtrim.xg4.vp) v(xdut.xmacro.xtrim.xg4.vn) v(xdut.xmacro.xtrim.xg4.ap) v(xdut.xmacro.xtrim.xg4.an) v(xdut.xmacro.xtrim.xg5.vp) v(xdut.xmacro.xtrim.xg5.vn) v(xdut.xmacro.xtrim.xg5.ap) v(xdut.xmacro.xtrim.xg5.an) v(xdut.xmacro.xtrim.tb0) v(xdut.xmacro.xtrim.tb1) v(xdut.xmacro.xtrim.tb2) v(xdut.xmacro.xtrim.tb3) v(xdut.xmacro.xtrim.tb4) v(xdut.xmacro.xtrim.tb5)
 rusage time
 quit
 .endc

@@ -13,3 +13,19 @@ xout iref gate supply supply sg13_lv_pmos w=4u l=1u ng=2
 cwire out vss 50f
 xload sink out vdd vss sg13g2_buf_4
 .ends output_load
+
+* trim code: each pin through a kit buffer from the bench's own supply
+.subckt trim_source trim5 trim4 trim3 trim2 trim1 trim0 vdd vss code=32
+elevel5 level5 vss vdd vss {floor(code / 32) - 2 * floor(code / 64)}
+elevel4 level4 vss vdd vss {floor(code / 16) - 2 * floor(code / 32)}
+elevel3 level3 vss vdd vss {floor(code / 8) - 2 * floor(code / 16)}
+elevel2 level2 vss vdd vss {floor(code / 4) - 2 * floor(code / 8)}
+elevel1 level1 vss vdd vss {floor(code / 2) - 2 * floor(code / 4)}
+elevel0 level0 vss vdd vss {code - 2 * floor(code / 2)}
+xdrive5 trim5 level5 vdd vss sg13g2_buf_1
+xdrive4 trim4 level4 vdd vss sg13g2_buf_1
+xdrive3 trim3 level3 vdd vss sg13g2_buf_1
+xdrive2 trim2 level2 vdd vss sg13g2_buf_1
+xdrive1 trim1 level1 vdd vss sg13g2_buf_1
+xdrive0 trim0 level0 vdd vss sg13g2_buf_1
+.ends trim_source

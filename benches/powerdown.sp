@@ -15,13 +15,17 @@ vfall fall 0 1
 ben en_ramp 0 v = {vdd} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(fall)) / 100p, 1), 0))
 xen en en_ramp vload 0 sg13g2_buf_1
 
-xdut vdd 0 en iref clkout ready wakeclk
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
+
+* trim code, 32 untrimmed unless a row sets another
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
 * 1 mV seed, as in the macro bench
 .param seed_charge = {2.7p * 0.5m}
-bseed xdut.dn xdut.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
 
 * The step is left to the truncation-error control under a 1 ns ceiling, so it
 * grows once the macro is quiet while the burst still runs at fine steps.

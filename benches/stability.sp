@@ -1,29 +1,37 @@
 wakeclk loop gains of core and tank
 
 .include benches/parts.spice
+.include circuits/wakeclk.spice
+
+* The qualifier holds clk_en and READY low until it has counted ckdiv, which
+* never runs while the loop is broken. This deck's many analyses take a lookup
+* table of those reset outputs in place of the RTL, because the cosimulated
+* Icarus run can't be restarted between analyses.
+.model qualifier_logic d_genlut (rise_delay=[20p 20p] fall_delay=[20p 20p]
++ input_load=[1f 1f 1f] table_values="0000000000000000")
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
+vload vload 0 {vdd}
+ven en_ramp 0 {vdd}
+xen en en_ramp vload 0 sg13g2_buf_1
 xiref iref iref_source
 
-* loop broken at the gates: tank side gpt gnt, core side gp gn, where the
+* loop broken at the gates: tank side gpt gnt, pair side gp gn, where the
 * detector and buffer inputs load it as in the macro
-vclk_en clk_en 0 0
-xcore dp dn gp gn vb nbias iref en enb vdd 0 core
-xtank dp dn gpt gnt vdd vb 0 tank
-xdetector gp gn vb ckdiv en enb nbias det vdd 0 detector
-xbuffer gp gn ckdiv clk_en en enb nbias clkout vdd 0 buffer
-xclkout_load clkout vdd 0 output_load
+.param trim_code = 32
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_code}
+xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 gp gn gpt gnt wakeclk_open
+xclkout_load clkout vload 0 output_load
+xready_load ready vload 0 output_load
 
 * The gate windings' centre tap is VB, and the common-mode loop closes through
 * it. The lumped transformer has no capacitance there; the drawn one will (its
 * centre-tap metal over the substrate, the VB wire from the core, a decoupling
-* capacitor a user may add). So the common-mode runs sweep cvb from the
-* macro's wire load (10 fF, as in wakeclk.spice) to 100 pF, an AC short
-* above 0.1 GHz, and the post script keeps the worst. The differential runs
-* use the wire load alone, since VB is a virtual ground in that mode.
-cvb vb 0 10f
+* capacitor a user may add). So the common-mode runs add cvb to the macro's
+* own 10 fF wire load, from 10 fF to 100 pF, an AC short above 0.1 GHz, and
+* the post script keeps the worst. The differential runs keep 10 fF, since VB
+* is a virtual ground in that mode.
+cvb xdut.vb 0 10f
 
 * injections at both gates, common mode first
 vinjp gp gpt dc 0 ac 1

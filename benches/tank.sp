@@ -1,8 +1,15 @@
-wakeclk tank alone: drain impedance and mode Q
+wakeclk tank with its trim bank at code 32: drain impedance and mode Q
+
+.include benches/parts.spice
 
 vdd vdd 0 {vdd}
 vb vb 0 {0.75 * vdd}
 xtank dp dn gp gn vdd vb 0 tank
+
+* the bank at the untrimmed code, EN high, as the oscillator runs it
+.param trim_code = 32
+xtrim dp dn gp gn trim5 trim4 trim3 trim2 trim1 trim0 vdd vdd 0 trim
+xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_source code={trim_code}
 
 * differential drive of both drains, 1 A in and out
 idp 0 dp dc 0 ac 1

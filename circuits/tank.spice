@@ -18,14 +18,17 @@ rgp ngp vb 3.14
 kdg1 ldp lgn 0.85
 kdg2 ldn lgp 0.85
 
+* Fixed tuning, shrunk from 29.7 um and 21 um sides when the trim bank came in,
+* so that code 32 keeps tt near 1.00 GHz; the bank adds the rest of the
+* capacitance. The split between VSS and across the pair is unchanged.
 * tuning to VSS
-xcdp dp vss cap_cmim w=29.7u l=29.7u
-xcdn dn vss cap_cmim w=29.7u l=29.7u
-xcgp gp vss cap_cmim w=29.7u l=29.7u
-xcgn gn vss cap_cmim w=29.7u l=29.7u
+xcdp dp vss cap_cmim w=23.73u l=23.73u
+xcdn dn vss cap_cmim w=23.73u l=23.73u
+xcgp gp vss cap_cmim w=23.73u l=23.73u
+xcgn gn vss cap_cmim w=23.73u l=23.73u
 
 * differential tuning
-xcdd dp dn cap_cmim w=21u l=21u
-xcgg gp gn cap_cmim w=21u l=21u
+xcdd dp dn cap_cmim w=16.78u l=16.78u
+xcgg gp gn cap_cmim w=16.78u l=16.78u
 
 .ends tank

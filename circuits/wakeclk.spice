@@ -1,11 +1,19 @@
 * wakeclk top level
 
-* The leaf blocks core, tank, detector and buffer are the library's cells, one
-* file each in circuits/, and the sign-off tool supplies them to every deck.
-* The qualifier runs in Icarus through d_cosim. The bench supplies its model
-* line (qualifier_logic) because it holds the path of the compiled logic.
+* The leaf blocks core, tank, trim, detector and buffer are the library's
+* cells, one file each in circuits/, and the sign-off tool supplies them to
+* every deck. The qualifier runs in Icarus through d_cosim. The bench supplies
+* its model line (qualifier_logic) because it holds the path of the compiled
+* logic.
 
-.subckt wakeclk vdd vss en iref clkout ready
+.subckt wakeclk vdd vss en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0
+xmacro vdd vss en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 gp gn gp gn wakeclk_open
+.ends wakeclk
+
+* The macro itself, with the tank's gate windings and the bank's gate sections
+* on their own ports (gpt gnt). wakeclk ties them to the pair's gates; the
+* loop-gain, noise and start-up model benches break the loop there instead.
+.subckt wakeclk_open vdd vss en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 gp gn gpt gnt
 
 * EN input buffer
 xenb enb en vdd vss sg13g2_inv_1
@@ -13,7 +21,8 @@ xen eni enb vdd vss sg13g2_inv_2
 
 * analog blocks
 xcore dp dn gp gn vb nbias iref eni enb vdd vss core
-xtank dp dn gp gn vdd vb vss tank
+xtank dp dn gpt gnt vdd vb vss tank
+xtrim dp dn gpt gnt trim5 trim4 trim3 trim2 trim1 trim0 eni vdd vss trim
 xdetector gp gn vb ckdiv eni enb nbias det vdd vss detector
 xbuffer gp gn ckdiv clk_en eni enb nbias clkout vdd vss buffer
 
@@ -39,4 +48,16 @@ cwckdiv ckdiv vss 10f
 cwdet det vss 5f
 cwclk_en clk_en vss 5f
 
-.ends wakeclk
+* the bank sits beside the tank's capacitors
+cwbank_dp dp vss 10f
+cwbank_dn dn vss 10f
+cwbank_gp gpt vss 10f
+cwbank_gn gnt vss 10f
+cwtrim5 trim5 vss 5f
+cwtrim4 trim4 vss 5f
+cwtrim3 trim3 vss 5f
+cwtrim2 trim2 vss 5f
+cwtrim1 trim1 vss 5f
+cwtrim0 trim0 vss 5f
+
+.ends wakeclk_open

@@ -84,3 +84,37 @@ def pair_devices(text, folder, top="core", instance="xcore", gate="gp", drains=(
     if not found:
         raise NetlistError(f"no {DEVICE} with its gate on {gate} between {' and '.join(drains)} in {top}")
     return found
+
+
+def devices(text, folder, top, instance, nets, models=(DEVICE, "sg13_lv_pmos")):
+    """(ngspice path, [terminal nets]) of every device of the given models under instance.
+
+    nets maps top's ports to the names they carry in the bench; inner nets
+    become instance.path.net, as ngspice names them.
+    """
+    cells = subcircuits(text, folder)
+    if top not in cells:
+        raise NetlistError(f"no .subckt {top} in the netlist")
+    ports, _ = cells[top]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise NetlistError(f"no bench net for the port(s) {', '.join(missing)} of {top}")
+    found = []
+
+    def walk(cell, path, local_nets):
+        for words in cells[cell][1]:
+            positional = [word for word in words[1:] if "=" not in word]
+            model, nodes = positional[-1], positional[:-1]
+            local = [local_nets.get(node, f"{path}.{node}") for node in nodes]
+            if model in models:
+                found.append((f"{path}.{words[0]}", local))
+            elif model in cells:
+                inner_ports, _ = cells[model]
+                if len(inner_ports) != len(local):
+                    raise NetlistError(f"{words[0]} has {len(local)} nodes, {model} has {len(inner_ports)} ports")
+                walk(model, f"{path}.{words[0]}", dict(zip(inner_ports, local)))
+
+    walk(top, instance, {port: nets[port] for port in ports})
+    if not found:
+        raise NetlistError(f"no device of {', '.join(models)} in {top}")
+    return found

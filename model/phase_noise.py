@@ -366,8 +366,13 @@ class Estimate:
         return decibels(self.thermal)
 
     @property
-    def total_dbc(self):
+    def eq22_dbc(self):
         return total_eq22(self.flicker, self.thermal)
+
+    @property
+    def total_dbc(self):
+        """Every source the inputs give: the pair and tank of equation 22, and the tail where it is known."""
+        return decibels(self.flicker + self.thermal + (self.tail or 0.0))
 
     @property
     def tail_dbc(self):
@@ -424,10 +429,11 @@ def report(inputs):
         ("corner_1f3_hz", point.corner_1f3_hz),
         ("pn_thermal_1mhz_dbc", point.thermal_dbc),
         ("pn_flicker_1mhz_dbc", point.flicker_dbc),
-        ("pn_1mhz_dbc", point.total_dbc),
+        ("pn_eq22_1mhz_dbc", point.eq22_dbc),
     ]
     if point.tail is not None:
         figures.append(("pn_tail_1mhz_dbc", point.tail_dbc))
+    figures.append(("pn_1mhz_dbc", point.total_dbc))
 
     for estimate in sweep(inputs):
         prefix = "sweep_a" + f"{estimate.excess_gain:.1f}".replace(".", "p")

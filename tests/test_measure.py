@@ -213,6 +213,66 @@ def test_oscillator_figures():
     assert result.copy_ripple_mv == pytest.approx(1.0, rel=0.01)
 
 
+def test_running_peak_leaves_out_the_static_stress():
+    # 1.32 V before the tank runs (gates at 0 V), 0.9 V peak while it runs
+    time = np.arange(0, 100e-9, STEP)
+    en = VDD - step(time, 80e-9)
+    tank = np.where(time > 10e-9, 0.8 * np.sin(2 * np.pi * 1.0e9 * time), 0.0)
+    static = np.where(time < 10e-9, 1.32, 0.0)
+    data = {"time": time, "en": en, "tank": tank, "vdg_p": np.maximum(static, 0.5 + 0.5 * tank),
+            "vdg_n": np.maximum(static, 0.5 - 0.4 * tank), "tail": 0.3 + 0 * time}
+    result = oscillator.measure(data, VDD)
+    assert result.vdg_peak_v == pytest.approx(1.32)
+    assert result.vdg_running_v == pytest.approx(0.9, rel=1e-3)
+
+
+def test_steady_window_is_the_last_cycles_before_en_falls():
+    time = np.arange(0, 100e-9, STEP)
+    data = {"time": time, "en": VDD - step(time, 80.3e-9), "tank": np.sin(2 * np.pi * 1.0e9 * time)}
+    start, stop = oscillator.steady_window(data, VDD)
+    assert stop == pytest.approx(80e-9, abs=2 * STEP)
+    assert stop - start == pytest.approx(oscillator.CYCLES * 1e-9, abs=2 * STEP)
+
+
+def switch_waves(time, gate_low):
+    drain = 0.6 + 0.45 * np.sin(2 * np.pi * 1e9 * time)
+    return {"d": drain, "g": np.full_like(time, gate_low), "s": 0.6 - 0.45 * np.sin(2 * np.pi * 1e9 * time)}
+
+
+def test_device_stress_finds_the_worst_pair():
+    time = np.arange(0, 20e-9, STEP)
+    voltages = switch_waves(time, 0.0)
+    devices = [("m1", ["d", "g", "s", "0"])]
+    peak, device, pair = oscillator.device_stress(time, voltages, devices, 0, 20e-9)
+    # drain to source swings 0.9 V peak, drain to gate 1.05 V
+    assert peak == pytest.approx(1.05, rel=1e-3)
+    assert device == "m1"
+    assert set(pair) in ({"d", "g"}, {"s", "g"}, {"d", "0"}, {"s", "0"})
+
+
+def test_device_stress_takes_the_worse_device_in_either_order():
+    time = np.arange(0, 20e-9, STEP)
+    voltages = {"a": np.full_like(time, 0.4), "b": np.full_like(time, 1.3), "c": np.full_like(time, 0.1)}
+    small, large = ("m_small", ["a", "c"]), ("m_large", ["b", "c"])
+    for order in ([small, large], [large, small]):
+        peak, device, _ = oscillator.device_stress(time, voltages, order, 0, 20e-9)
+        assert device == "m_large"
+        assert peak == pytest.approx(1.2)
+
+
+def test_device_stress_only_in_the_window():
+    time = np.arange(0, 20e-9, STEP)
+    voltages = {"a": np.where(time < 5e-9, 2.0, 0.5)}
+    peak, _, _ = oscillator.device_stress(time, voltages, [("m", ["a", "0"])], 10e-9, 20e-9)
+    assert peak == pytest.approx(0.5)
+
+
+def test_device_stress_without_a_terminal_fails():
+    time = np.arange(0, 20e-9, STEP)
+    with pytest.raises(waveform.MeasureError):
+        oscillator.device_stress(time, {"a": time}, [("m", ["a", "missing"])], 0, 20e-9)
+
+
 def test_oscillator_without_cycles_fails():
     time = np.arange(0, 100e-9, STEP)
     data = {"time": time, "en": VDD - step(time, 80e-9), "tank": np.zeros_like(time), "vdg_p": time, "vdg_n": time, "tail": time}

@@ -215,29 +215,35 @@ def test_unclean_powerup_gives_no_value(fault):
         modes.measure_powerup(powerup_data(**fault), VDD)
 
 
-# post scripts
+# post entry
 
-POSTS = ["mode_restart_post.py", "mode_recount_post.py", "mode_stop_post.py", "powerup_post.py"]
+POSTS = ["mode_restart", "mode_recount", "mode_stop", "powerup", "macro", "oscillator", "powerdown"]
 
 
-def run_post(script, folder):
+def run_post(bench, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("script", POSTS)
-def test_post_without_data_gives_no_value(script, tmp_path):
-    result = run_post(script, tmp_path)
+@pytest.mark.parametrize("bench", POSTS)
+def test_post_without_data_gives_no_value(bench, tmp_path):
+    result = run_post(bench, tmp_path)
     assert result.returncode != 0
     assert "no value" in result.stderr
     assert " = " not in result.stdout
 
 
-@pytest.mark.parametrize("script", POSTS)
-def test_post_with_garbled_data_gives_no_value(script, tmp_path):
-    name = script.replace("_post.py", ".dat")
-    (tmp_path / name).write_text("time en ready\n0 0 0\n1e-9 1.2 oops\n")
-    result = run_post(script, tmp_path)
+@pytest.mark.parametrize("bench", ["", "oscillator_post", "detector"])
+def test_post_of_an_unknown_bench_fails(bench, tmp_path):
+    result = run_post(bench, tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("bench", POSTS)
+def test_post_with_garbled_data_gives_no_value(bench, tmp_path):
+    (tmp_path / f"{bench}.dat").write_text("time en ready\n0 0 0\n1e-9 1.2 oops\n")
+    result = run_post(bench, tmp_path)
     assert result.returncode != 0
     assert "no value" in result.stderr

@@ -53,6 +53,15 @@ def test_thermal_matches_hand_values(case):
         assert estimate.thermal_dbc == pytest.approx(value, abs=0.01)
 
 
+def test_total_sums_every_term():
+    # equal thermal, flicker and tail terms give 10 log10(3) = 4.77 dB over each
+    estimate = phase_noise.Estimate(3.0, 1.3, 0.02, 2e5, flicker=1e-13, thermal=1e-13, tail=1e-13)
+    assert estimate.total_dbc == pytest.approx(-130.0 + 4.7712, abs=1e-3)
+    assert estimate.eq22_dbc == pytest.approx(-130.0 + 3.0103, abs=1e-3)
+    without_tail = phase_noise.Estimate(3.0, 1.3, 0.02, 2e5, flicker=1e-13, thermal=1e-13, tail=None)
+    assert without_tail.total_dbc == pytest.approx(without_tail.eq22_dbc)
+
+
 def test_tail_estimate_hand_value():
     # S_tail/pi^2 = 2.0e-22/9.869604 = 2.026424e-23
     # 4 V_tank^2 C_p^2 dw^2 = 4 * 0.64 * 4.0e-24 * 3.947842e13 = 4.042590e-10
@@ -228,7 +237,9 @@ def test_cli_prints_figures():
     assert values["corner_1f_hz"] == pytest.approx(2.0e5, rel=1e-5, abs=0)
     assert values["corner_1f3_hz"] == pytest.approx(
         values["corner_1f_hz"] * values["isf_ratio"], rel=1e-5, abs=0)
-    assert values["pn_1mhz_dbc"] < values["pn_thermal_1mhz_dbc"] + 3.1
+    assert values["pn_eq22_1mhz_dbc"] < values["pn_thermal_1mhz_dbc"] + 3.1
+    terms = sum(10 ** (values[name] / 10) for name in ("pn_thermal_1mhz_dbc", "pn_flicker_1mhz_dbc", "pn_tail_1mhz_dbc"))
+    assert values["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(terms), abs=2e-3)
     for name in ["phi_rad", "phi_eq14_rad", "corner_1f3_hz", "pn_flicker_1mhz_dbc",
                  "pn_tail_1mhz_dbc", "sweep_a2p0_pn_1mhz_dbc", "sweep_a4p0_pn_1mhz_dbc"]:
         assert math.isfinite(values[name])

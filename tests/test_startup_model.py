@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import startup  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
-from model.netlist import NetlistError, pair_devices  # noqa: E402
+from model.netlist import NetlistError, devices, pair_devices  # noqa: E402
 
 STEP = 5e-12
 EN = 5e-9
@@ -279,3 +279,38 @@ def test_output_conductance_keeps_the_small_signal_growth(compiled):
     assert slope == pytest.approx(2 * math.pi * MODEL["f0"] / (2 * MODEL["q"]) * (MODEL["a"] - 1), rel=0.02)
     grown = time[np.argmax(envelope >= 0.9 * final)]
     assert grown == pytest.approx(time[np.argmax(expected >= 0.9 * final)], abs=0.3e-9)
+
+
+# devices under a block, for the bank's stress
+
+BANK = """
+.subckt section p n tb vss
+xc p v cap_cmim w=5u l=5u
+xs v tb vss vss sg13_lv_nmos w=2u l=0.13u
+xr v n vss rppd w=0.5u l=10u
+.ends section
+.subckt bank dp dn t0 vdd vss
+xinv tb t0 vdd vss sg13g2_inv_1
+xd0 dp dn tb vss section
+xp dp tb vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends bank
+"""
+
+
+def test_devices_map_ports_and_inner_nets(tmp_path):
+    nets = {"dp": "xdut.dp", "dn": "xdut.dn", "t0": "t0", "vdd": "vdd", "vss": "0"}
+    found = dict(devices(BANK, tmp_path, "bank", "xdut.xbank", nets))
+    assert found == {
+        "xdut.xbank.xd0.xs": ["xdut.xbank.xd0.v", "xdut.xbank.tb", "0", "0"],
+        "xdut.xbank.xp": ["xdut.dp", "xdut.xbank.tb", "vdd", "vdd"],
+    }
+
+
+def test_devices_need_every_port(tmp_path):
+    with pytest.raises(NetlistError):
+        devices(BANK, tmp_path, "bank", "xdut.xbank", {"dp": "dp"})
+
+
+def test_devices_of_a_missing_block_fail(tmp_path):
+    with pytest.raises(NetlistError):
+        devices(BANK, tmp_path, "nobank", "xdut.xbank", {})

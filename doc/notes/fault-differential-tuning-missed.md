@@ -53,3 +53,16 @@ The fault is caught again. A configuration with only this bench, its row and
 the fault passed its fault check (`signoff run` of a development
 configuration, 22 s). In the clean-clone sign-off run of commit 63fedac, the
 faults check passed 4 of 4 and the common-mode row read 0.074 to 0.090.
+
+## Again uncaught with the trim bank
+
+The trim bank puts switched capacitors from every tank node to VSS, part of
+each section, as the plan asks (design review, T5). With the fault, the fixed
+tuning has no capacitor to VSS, but the bank's capacitors still hold the
+common mode: the stability bench gave 0.10 at tt and 0.12 at fast_cold at code
+32, and trim_curve gave 0.20 at code 0 and fast_cold, all under 0.5 and with
+the core extracted (`signoff sim` of each bench at each corner on a copy with
+the patch). The slip no longer makes the common mode oscillate, so no row
+fails and the fault is a listed miss in signoff/pending again. It stays in.
+We did not take the bank's capacitors to VSS out, which the fault would need
+to be caught, because that is the weaker design that T5 names.

@@ -1,0 +1,46 @@
+# The tank's drain impedance fell under 500 ohm at slow with the trim bank
+
+The tank bench measured the tank alone until the trim bank came in. The bank
+adds its capacitance in place of part of the fixed tuning, so the tank alone
+would now resonate near 1.15 GHz and read far above its 660 ohm and Q of 21.
+The bench therefore measures the tank with its bank at code 32, the untrimmed
+code, with EN high and the code driven through kit cells, as the oscillator
+runs it.
+
+With the first bank, the drain impedance was 542.9 ohm at tt, 495.9 ohm at
+slow_cold and 493.9 ohm at slow_hot, against at least 500 ohm; the mode Q was
+17.3 at slow_hot against at least 17. Before the bank it was 503 ohm at
+slow_hot. The bank as kept, with its top narrowed and more fixed tuning
+(doc/notes/trim-code0-stress.md), runs the tank about 1% lower and gives
+534.6 ohm at tt, 488.3 ohm at slow_cold and 486.5 ohm at slow_hot, Q 17.2 at
+slow_hot.
+These and the attempts below are `signoff sim signoff/wakeclk.toml tank
+--corner C --samples 0` runs of the schematic tank and bank.
+
+## Cause
+
+At code 32 the MSB's sections are on, about 0.4 pF a node through switches
+with a Q of about 170 at slow, and the five lower bits are off, their
+capacitors in series with the switches' junctions and held at VDD/2 through
+rppd. Both add loss to a tank whose own Q is about 18.
+
+## Attempts
+
+1. MSB switches twice as wide (870 um to VSS, 390 um across): 500.8 ohm at
+   slow_hot, 501.8 ohm at slow_cold, met. But the wider switch's off
+   capacitance took the MSB's weight from 32.3 to 22.4 LSB, so the curve was
+   no longer monotonic and its largest step was 1.92% (trim_curve at
+   slow_hot). Not kept; keeping the weight would need a larger MSB capacitor
+   again, with more off capacitance.
+2. Bias resistors of the off nodes twice as long (870 um): 485.8 ohm at
+   slow_hot. The rppd's own capacitance to the substrate adds more loss than
+   its lower conductance saves.
+3. Bias resistors half as long (218 um): 491.5 ohm at slow_hot, and 498.4 ohm
+   with the wider MSB switches of attempt 1. The conductance now costs more
+   than the capacitance saves.
+
+The attempts were made on the first bank. The row stays in signoff/pending
+with the kept design's figure, 486.5 ohm at slow_hot; the best figure of a
+design that kept the trim rows met was 493.9 ohm, with the first bank, whose
+code 0 broke the running drain-to-gate limit. The locked rows that the impedance serves hold: the tank amplitude
+at slow is judged by the oscillator bench at code 32.
