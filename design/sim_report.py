@@ -3,8 +3,11 @@
 
 import datetime
 import re
+import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 BENCH_ORDER = ["tank", "stability", "detector", "buffer", "oscillator", "macro", "powerdown"]
 
@@ -46,6 +49,24 @@ def section(path, bench):
     return ["```"] + (figures or ["(no figures printed)"]) + (rows or ["(no row printed)"]) + others + ["```"]
 
 
+SOURCES = ("circuits", "benches", "measure", "layout", "signoff", "design", "rtl", "model")
+
+
+def sources():
+    """The commit whose sources the runs used, as git tells it when the report is written."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--", *SOURCES)
+    except (OSError, subprocess.CalledProcessError) as error:
+        sys.exit(f"sim_report: git could not name the sources' commit: {error}")
+    if changed:
+        return f"from the sources of commit {commit} with uncommitted changes"
+    return f"from the sources of commit {commit}, unchanged when the report was written"
+
+
 def main():
     name, logs, out = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
     spec = SETS[name]
@@ -63,7 +84,7 @@ def main():
         "schematic\" whenever any block is a schematic; the core's netlist in each run",
         "folder is its extraction (netlists/core.spice).",
         "",
-        f"Written on {datetime.date.today().isoformat()}.",
+        f"Written on {datetime.date.today().isoformat()}, {sources()}.",
         "",
         "| Case | Conditions |",
         "|---|---|",
