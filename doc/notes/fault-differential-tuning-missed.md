@@ -59,10 +59,12 @@ faults check passed 4 of 4 and the common-mode row read 0.074 to 0.090.
 The trim bank puts switched capacitors from every tank node to VSS, part of
 each section, as the plan asks (design review, T5). With the fault, the fixed
 tuning has no capacitor to VSS, but the bank's capacitors still hold the
-common mode: the stability bench gave 0.10 at tt and 0.12 at fast_cold at code
-32, and trim_curve gave 0.20 at code 0 and fast_cold, all under 0.5 and with
-the core extracted (`signoff sim` of each bench at each corner on a copy with
-the patch). The slip no longer makes the common mode oscillate, so no row
+common mode. With the first bank the stability bench gave 0.10 at tt and 0.12
+at fast_cold at code 32, and trim_curve gave 0.20 at code 0 and fast_cold
+(`signoff sim` of each bench on a copy with the patch, core extracted). With
+the bank as kept, the sign-off fault check in the clean-clone run of db4dcf2
+gave 0.117 to 0.138 over the five corners (worst at fast_cold), all under
+0.5. The slip no longer makes the common mode oscillate, so no row
 fails and the fault is a listed miss in signoff/pending again. It stays in.
 We did not take the bank's capacitors to VSS out, which the fault would need
 to be caught, because that is the weaker design that T5 names.
