@@ -6,7 +6,9 @@ written it and who worked from the specification and the plan alone. Each
 finding below came with a failing case worked through by hand; the table keeps
 the case, its severity, what we changed and which run now shows it. A second
 reading of the plan added S1. A review of the first landing, made from its
-netlists and the waveforms of a clean-clone sign-off run, added F1 to F5.
+netlists and the waveforms of a clean-clone sign-off run, added F1 to F5. A
+review of the frequency-trim plan added T1 to T5, and a review of the drawn
+core, the model and the logic added G1 to G7; both came in with the trim.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +169,123 @@ netlists and the waveforms of a clean-clone sign-off run, added F1 to F5.
      - The claim is dropped from the comment. Nothing downstream depends on
        the rest state.
      - None needed; doc/notes/buffer-rest-claim.md.
+   * - T1
+     - The planned bank switched 0.38 pF of 2.74 pF a node, 14% of the
+       capacitance but only 7% of frequency end to end. At slow_hot code 0
+       would reach 0.988 GHz and at fast_cold code 63 only 1.016 GHz, so the
+       search would stop at a code end 1.2 to 1.6% from 1.000 GHz.
+     - high
+     - A bank of about 0.36 of the code-0 capacitance, its top held to about
+       1.13 GHz at fast_cold (doc/notes/trim-code0-stress.md), with the fixed
+       tuning shrunk so that code 32 stays near 1.00 GHz at tt.
+     - Rows trim_range_high and trim_range_low (trim_curve) at every corner.
+   * - T2
+     - With the corrected bank, code 32 has its MSB's capacitance on through
+       switches; at a switch Q of 30 the tank would lose about 8% of
+       amplitude against a 13% margin at slow_cold, and the locked amplitude
+       row judged at the worst code would fail at code 63.
+     - high
+     - Switches of minimum length with binary widths, the MSB section's Q
+       about 170 at ss, 1.08 V, 85 C. The locked rows run at code 32 only;
+       the amplitude at slow is judged again at the code that the search
+       keeps. No extra tail current was needed.
+     - Row trim_bank_q (the whole bank's Q at code 32, slow_hot);
+       tank_amplitude at code 32 (locked) and trimmed_amplitude at every
+       corner. The tank's drain impedance at slow is in signoff/pending
+       (doc/notes/tank-impedance-with-bank.md).
+   * - T3
+     - The search keeps the largest code still at or above 250 MHz, so it
+       can end a whole step high: 0.20% with 0.22% steps, 0.44% at the
+       largest step the rows allow.
+     - medium
+     - The tester measures k + 1 as well and keeps the closer, and steps one
+       code further where the two do not bracket the target
+       (measure/trim.py).
+     - Row trimmed_error at every corner; tests/test_trim.py.
+   * - T4
+     - Seven serial transients of about 2 minutes a corner, plus the
+       oscillator at three codes, came to about 12 minutes of all 8 cores.
+     - medium
+     - The search runs on the curve from AC runs, scaled by one transient at
+       code 32, the tester's first measurement; only codes k and k + 1 (one
+       step more at most) and the corner's own supply and temperature run as
+       transistor transients, four at most at the trim conditions.
+     - The CPU time that trim_search prints; the CI time of the landing.
+   * - T5
+     - Sections to VSS alone move the common-mode capacitance by twice the
+       share of the differential mode, so code 0 raises the common-mode
+       resonance toward the case that oscillates.
+     - low
+     - Each section split like the fixed tuning, part to VSS and part across
+       the pair of nodes.
+     - Row trim_common_mode (cm_loop_gain_code_ends, codes 0 and 63) at every
+       corner.
+   * - G1
+     - drain_gate_peak takes the maximum over the whole run, so at fast_cold
+       it reads the static 1.321 V (VDD before EN, gates at 0 V), and the
+       running peak, which the trim's code 0 raises, was not printed.
+     - medium
+     - The oscillator bench prints vdg_running_v over the steady window
+       beside vdg_peak_v. At code 0 it first read 1.509 V at fast_cold; the
+       bank's top was narrowed until it held (doc/notes/trim-code0-stress.md).
+     - Rows drain_gate_running (code 32) and drain_gate_running_code0 at
+       fast_cold; tests/test_measure.py.
+   * - G2
+     - The model bench, the noise bench and the stability deck each typed
+       out the top level again to break the loop, so a bench could miss the
+       bank.
+     - high
+     - circuits/wakeclk.spice holds wakeclk_open, the macro with the tank's
+       gate windings and the bank on their own ports; wakeclk ties them to
+       the pair's gates. The three benches instance wakeclk_open through
+       measure/ngspice.py or the deck.
+     - Rows model_startup, model_frequency, phase_noise and
+       common_mode_stability, all with the bank present.
+   * - G3
+     - Six post scripts differed only in their bench's name.
+     - low
+     - One entry, benches/post.py, that takes the bench's name.
+     - `duplicates` no longer lists them.
+   * - G4
+     - doc/crossings.md and doc/iref-range.md recorded runs made before the
+       stability bench changed, and the bank changes the tank again.
+     - low
+     - Both rerun with the bank in, each naming the commit of its sources.
+       The crossings meet every row but the tank's drain impedance where
+       the passives are slow, ss_high_cold and ff_high_cold_slow_passives
+       (491.8 and 492.1 ohm), as at the slow corners. At 40 uA the amplitude at slow misses as before (0.506 V);
+       the power-down bench gave no value at slow
+       (doc/notes/powerdown-bench-slow-start.md).
+     - doc/crossings.md and doc/iref-range.md.
+   * - G5
+     - At slow_cold the tail node averaged 0.30 V and fell to 0.19 V at its
+       trough, so the amplitude margin at slow looked set by the tail's
+       headroom rather than by the reference.
+     - medium
+     - No tail current was added for the bank. Raising VB to 8/9 of VDD gave
+       the tail 0.11 V and slow_cold 5% more amplitude, but the detector,
+       whose replica sits on VB, stopped tripping at tt and slow_cold, and at
+       0.8 VDD at slow_hot; VB stays at 7/9 of VDD and the detector's range
+       of VB is recorded for later work (doc/notes/trim-code0-stress.md).
+     - tank_amplitude at code 32 and trimmed_amplitude at every corner; the
+       IREF range rerun.
+   * - G6
+     - The phase-noise figure was equation 22 alone, pair and tank, while the
+       same bench estimated the tail's noise near 2 f0 and printed it apart.
+     - medium
+     - pn_1mhz_dbc sums every term that the bench estimates; the bench
+       prints the pair-and-tank term and the tail term beside it, and the
+       datasheet gives each.
+     - Row phase_noise from the summed estimate; tests/test_phase_noise.py;
+       the datasheet's phase-noise table.
+   * - G7
+     - A second phase-noise method, run outside the project, lies 3 to 4 dB
+       below the equation-21 thermal term. Equation 21 is evaluated on the
+       seed's single-ended equivalent, which holds half the oscillator's
+       stored energy.
+     - medium
+     - The datasheet says on which circuit equation 21 is evaluated and what
+       that means for the whole macro. The second method of the project's
+       own is later work.
+     - The datasheet's phase-noise section. The second-method make target is
+       not built yet (later work).

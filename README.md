@@ -33,91 +33,118 @@ phase of the divided clock.
 ## Results
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
-signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 63fedac
-(signoff 1.6c, 2026-12-24). In those runs the core is simulated from its
-extracted layout, and the tank, the detector and the buffer from their
-schematics with estimated wire loads, with the qualifier cosimulated from its
-RTL. signoff words such a row "met on the schematic" because some blocks are
-schematics. doc/datasheet.md holds the electrical table.
+signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit db4dcf2
+(signoff 1.6c, 2026-12-24), which passed CI in 3478 s on 8 cores. In those
+runs the core is simulated from its extracted layout, and the tank, the trim
+bank, the detector and the buffer from their schematics with estimated wire
+loads, with the qualifier cosimulated from its RTL and the trim code at 32,
+the untrimmed code, unless a row says otherwise. signoff words such a row "met
+on the schematic" because some blocks are schematics. doc/datasheet.md holds
+the electrical table and the trim procedure.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.953 and 1.050 GHz | slow_hot, fast_cold | extracted core |
-| Differential tank amplitude, peak | at least 0.6 V | 0.679 V | slow_cold | extracted core |
+| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.952 and 1.043 GHz | slow_hot, fast_cold | extracted core |
+| Differential tank amplitude, peak | at least 0.6 V | 0.645 V | slow_cold | extracted core |
 | Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
-| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.090 | fast_cold | extracted core |
-| EN to first qualified CLKOUT edge | at most 300 ns | 130.3 ns | slow_cold | extracted core |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 122.2 ns | tt, sample 5 | extracted core |
+| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.064 | fast_cold | extracted core |
+| EN to first qualified CLKOUT edge | at most 300 ns | 133.6 ns | slow_cold | extracted core |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 119.6 ns | tt, sample 2 | extracted core |
 | CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | extracted core |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.61% | tt, sample 3 | extracted core |
-| Power-down current | at most 2 uA | 0.362 uA | fast_hot | extracted core |
-| Active power | at most 7 mW | 2.11 mW | tt | extracted core |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.27% | tt, sample 3 | extracted core |
+| Power-down current | at most 2 uA | 1.078 uA | fast_hot | extracted core |
+| Active power | at most 7 mW | 2.13 mW | tt | extracted core |
 | CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
-| Model start-up against transistors | at most 15% | 3.8% | slow_cold | model and extracted core |
+| Model start-up against transistors | at most 15% | 6.4% | slow_cold | model and extracted core |
 | Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
 | Qualifier reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
 | Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
-| Phase noise at 1 MHz (stretch) | at most -118 dBc/Hz | -129.8 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 40.8 ns | tt | extracted core |
+| Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -127.4 dBc/Hz | tt | model estimate |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 42.5 ns | tt | extracted core |
 
-The project adds rows of its own, which the same run measured unless noted:
+The trim bank costs amplitude at code 32: at slow_cold the tank amplitude was
+0.679 V before the bank (clean-clone run of 63fedac) and is 0.645 V with it.
+The power-down current rose from 0.362 uA to 1.078 uA at fast_hot, the
+leakage of the bank's switches and kit cells; the bank has no static path
+with EN low.
+
+The project adds rows of its own, which the same run measured:
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 1.4e-5 VDD | fast_hot | schematic |
 | det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 1.0 VDD | slow_hot | schematic |
-| Unloaded tank, drain impedance per side | 500 to 660 ohm | 503 and 614 ohm | slow_hot, fast_cold | schematic |
-| Unloaded tank, mode Q | 17 to 21 | 17.8 and 19.7 | slow_hot, fast_cold | schematic |
-| Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 4.000 | every corner | schematic |
+| Tank with its bank at code 32, drain impedance per side | 500 to 660 ohm | 486.5 and 590.5 ohm, missed (signoff/pending) | slow_hot, fast_cold | schematic |
+| Tank with its bank at code 32, mode Q | 17 to 21 | 17.2 and 19.0 | slow_hot, fast_cold | schematic |
+| Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| EN falls during start-up and rises again: EN to clock | at most 300 ns | 130.5 ns | slow_cold | extracted core |
-| EN falls during the count and rises again: EN to clock | at most 300 ns | 132.5 ns | slow_cold | extracted core |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.284 V | fast_cold | extracted core |
+| Running drain-to-gate peak, code 0 | at most 1.5 V | 1.463 V | fast_cold | extracted core |
+| Largest voltage across a bank device's terminals while running, code 0 | at most 1.5 V | 1.007 V | fast_cold | extracted core |
+| Trim curve at code 0 | at least 1.02 GHz | 1.039 GHz | slow_cold | extracted core, AC |
+| Trim curve at code 63 | at most 0.98 GHz | 0.970 GHz | fast_hot | extracted core, AC |
+| Largest step between adjacent codes | at most 0.44% | 0.326% | slow_cold | extracted core, AC |
+| Trim curve monotonic | 1 | 1 | every corner | extracted core, AC |
+| Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.079 | slow_cold | extracted core |
+| Bank's Q at code 32 and 1 GHz | at least 50 | 150 | slow_hot | schematic |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.104% | fast_cold | extracted core |
+| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.100% | slow_hot | extracted core |
+| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.742 V | slow_cold | extracted core |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 132.6 ns | slow_cold | extracted core |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 133.7 ns | slow_cold | extracted core |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
 | EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
-| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.294 V | fast_cold | extracted core |
-| VDD ramp with EN low, then EN to clock | at most 300 ns | 114.1 ns | tt | extracted core |
+| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.300 V | fast_cold | extracted core |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 112.5 ns | tt | extracted core |
 | Model frequency | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
 | Core alone, tail current (signoff/core.toml) | 0.8 to 1.4 mA | 0.956 and 1.232 mA | slow_cold, fast_hot | extracted core |
 
 signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
-The planted faults are the layout fault core_mirror_strap_over_dummies (caught
-by LVS), the circuit faults differential_tuning_only (caught by
-common_mode_stability), differential_tuning_oversized (caught by the model's
-frequency row) and detector_inputs_swapped (caught by detector_trip), and the
-logic fault qualifier_count_15 (caught by the qualifier's bench).
-
-The stability bench now terminates VB, the centre tap of the gate windings,
-with 10 fF to 100 pF in its common-mode runs and keeps the worst case, because
-the lumped transformer has no capacitance there and a drawn one will. The
-common-mode row above reads 0.074 to 0.090 over the corners, worst with VB
-shorted. Without the sweep, differential_tuning_only went uncaught
+signoff/wakeclk.toml ended SIGNOFF OPEN: everything that failed stands in
+signoff/pending. The tank's drain impedance at slow misses its 500 ohm by
+2.7% from the bank's loss, after three recorded attempts
+(doc/notes/tank-impedance-with-bank.md). The planted faults are the layout
+fault core_mirror_strap_over_dummies (caught by LVS), the circuit faults
+differential_tuning_oversized (caught by the model's frequency row),
+detector_inputs_swapped (caught by detector_trip) and trim_bus_reversed
+(caught by trim_monotonic), and the logic fault qualifier_count_15 (caught by
+the qualifier's bench). differential_tuning_only is no longer caught, because
+the bank's capacitors to VSS now hold the common mode without the fixed
+ones; it stays in as a listed miss
 (doc/notes/fault-differential-tuning-missed.md).
+
+CI took 3478 s against the 30-minute aim: the bank's 60 rppd devices and its
+kit cells make every whole-macro transient about 1.5 times as long, and the
+thirteen whole-macro runs (five corners and eight mismatch samples) take
+about 9 to 12 minutes each. The first 12 minutes of that run shared the
+machine with three crossing runs. This stands in signoff/pending.
 
 ## Excess gain
 
-We run the pair at an excess gain a = g_m1 R_T n (1 - n) of 2.8 at tt. The
-noise bench takes g_m1 from .op of the pair and R_T = 1784 ohm, n = 0.498 from
-an AC run of the loaded tank, which gives 2.81, and the stability bench's
-differential loop gain at its zero-phase crossing reads 2.82. Over the corners
-it spans 2.3 (slow_hot) to 3.4 (fast_cold).
+We run the pair at an excess gain a = g_m1 R_T n (1 - n) near 2.8 at tt. In
+the clean-clone run of db4dcf2, with the trim bank at code 32, the noise bench
+takes g_m1 from .op of the pair and R_T = 1723 ohm, n = 0.498 from an AC run of
+the loaded tank, which gives 2.71, and the stability bench's differential loop
+gain at its zero-phase crossing reads 2.68. Over the corners the model bench
+gives 2.28 (slow_hot) to 3.30 (fast_cold).
 
 The lower bound comes from start-up. The seed grows with a time constant of
-2Q/(w0 (a - 1)), about 2.7 ns at a = 2.8 with the loaded mode Q of 15.4, and
-the macro reaches 90% of its amplitude 51 ns after EN at tt, inside the 60 ns
-stretch. Some 13 time constants of growth follow the bias settling, so at
-a = 2 (4.9 ns) the start-up would take about 30 ns longer, and slow_hot would
-drop towards a = 1.6.
+2Q/(w0 (a - 1)), about 2.8 ns at a = 2.7 with the loaded mode Q of 15.0, and
+the macro reaches 90% of its amplitude 42.5 ns after EN at tt, inside the
+60 ns stretch. Some 13 time constants of growth follow the bias settling, so
+at a = 2 (4.8 ns) the start-up would take about 25 ns longer, and slow_hot would drop
+towards a = 1.6.
 
 The upper bound comes from flicker up-conversion. The model (Phase noise
 analysis in CMOS differential Armstrong oscillator topology, Section 2,
 equations 11 to 22) fixes G_m1 R_T in steady state, so a acts through the
 conduction angle and the dc value of the effective ISF. Swept from a = 2 to 4
-at tt, the 1/f^3 corner rises from 210 kHz to 276 kHz and the flicker term at
-1 MHz from -137.0 to -135.8 dBc/Hz, while the thermal term stays at
--130.7 dBc/Hz. More gain therefore buys start-up time we do not need and
-costs up-conversion, a wider pair and more gate capacitance.
+at tt in the same run, the 1/f^3 corner rises from 220 kHz to 289 kHz and the
+flicker term at 1 MHz from -136.6 to -135.4 dBc/Hz, while the thermal term
+stays at -130.4 dBc/Hz. More gain therefore buys start-up time we do not need
+and costs up-conversion, a wider pair and more gate capacitance.
 
 ## Layout of the core
 
@@ -171,6 +198,10 @@ the buffer stay schematics with estimated wire loads.
 | IREF | input | 50 uA | Reference current sunk by the macro from the user's own source |
 | CLKOUT | output | CMOS, 250 MHz | Qualified clock, low before READY and in power-down |
 | READY | output | CMOS | High while CLKOUT is ungated |
+| TRIM5 ... TRIM0 | input | CMOS, static | Frequency trim code, TRIM5 the MSB; 32 (100000) is the untrimmed code and a higher code lowers the frequency. Change it only while EN is low: a change while EN is high moves the frequency at once, with READY still high |
+
+The trim code is found once at test, at 27 C and 1.2 V, and written to TRIM
+before every EN; doc/datasheet.md gives the production procedure.
 
 The last high phase of CLKOUT can be cut short when EN falls, so the MCU should
 switch its clock away before it clears EN.
@@ -199,6 +230,7 @@ SIGNOFF PASS is signed off.
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
     make plots          # the datasheet's start-up and phase-noise plots
+    make trim-plot      # the datasheet's trim curves from a sign-off run's trim_curve runs
     make sweep-startup  # the model's start-up over supply and temperature
     make logic-bench    # the qualifier's bench and reset test
     make flow           # the qualifier through the stock OpenROAD flow
@@ -213,12 +245,12 @@ sizes derived from them.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file: tank, pair, tail, bias, core, detector, buffer and the top level wakeclk |
+| circuits/ | One block a file: tank, trim bank, pair, tail, bias, core, detector, buffer and the top level wakeclk |
 | rtl/ | The qualifier and its cosimulation wrapper |
 | tb/ | The qualifier's self-checking bench and reset test |
 | flow/ | The qualifier's stock OpenROAD flow script, its config.mk and SDC |
-| benches/ | ngspice decks, their post-processing scripts and the noise command bench |
-| measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures) |
+| benches/ | ngspice decks, their one post-processing entry, and the command benches (noise, model, trim_curve, trim_search, logic, flow) |
+| measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures), the benches' ngspice runs, and the trim curve and the tester's search |
 | model/ | The Verilog-A start-up model, its netlist helpers and sweep, and the phase-noise expressions |
 | design/ | gm/ID tables, sizing, and the crossing corners' configuration and report |
 | layout/ | The core's gdstk script and its PNG renderer |

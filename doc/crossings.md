@@ -11,7 +11,7 @@ row missed or not measured, is shown as printed. signoff sim words a row "on the
 schematic" whenever any block is a schematic; the core's netlist in each run
 folder is its extraction (netlists/core.spice).
 
-Written on 2026-12-24.
+Written on 2026-12-24, from the sources of commit c7eff4d, unchanged when the report was written.
 
 | Case | Conditions |
 |---|---|
@@ -25,16 +25,16 @@ Written on 2026-12-24.
 ### tank
 
 ```
-tank ss_high_cold: zdrain_ohm=503.38, f_low=9.4109e+08, f_high=9.9544e+08, ztrans_ohm=499.94, f_ghz=0.96788, mode_q=17.807
-row tank_drain_impedance, met on the schematic: 503.3809 ohm (at least 500, at most 660)
-row tank_mode_q, met on the schematic: 17.80682 (at least 17, at most 21)
+tank ss_high_cold: zdrain_ohm=491.78, f_low=9.4274e+08, f_high=9.9866e+08, ztrans_ohm=488.34, f_ghz=0.97029, mode_q=17.352
+row tank_drain_impedance, missed on the schematic: 491.7755 ohm (at least 500, at most 660)
+row tank_mode_q, met on the schematic: 17.35218 (at least 17, at most 21)
 ```
 
 ### stability
 
 ```
-stability ss_high_cold: cm_loop_gain=8.464e-05, cm_crossing_ghz=22.63, dm_loop_gain=2.8, dm_crossing_ghz=0.9516
-row common_mode_stability, met on the schematic: 8.464e-05 (at most 0.5)
+stability ss_high_cold: cm_loop_gain=0.05167, cm_crossing_ghz=4.574, dm_loop_gain=2.734, dm_crossing_ghz=0.9501
+row common_mode_stability, met on the schematic: 0.05167 (at most 0.5)
 ```
 
 ### detector
@@ -57,22 +57,26 @@ row buffer_first_pulse, met on the schematic: 1.9964 ns (at least 1.8)
 ### oscillator
 
 ```
-oscillator ss_high_cold: freq_ghz=0.95329, tank_amplitude_v=0.7534, vdg_peak_v=1.321, tail_v=0.4858, nbias_ripple_mv=24.55, copy_ripple_mv=1.181
-row frequency, met on the schematic: 0.95329 GHz (at least 0.85, at most 1.15)
-row tank_amplitude, met on the schematic: 0.7534 V (at least 0.6)
+oscillator ss_high_cold: freq_ghz=0.95316, tank_amplitude_v=0.7268, vdg_peak_v=1.321, vdg_running_v=1.034, trim_switch_stress_v=1.322, tail_v=0.478, nbias_ripple_mv=24.11, copy_ripple_mv=1.105
+row frequency, met on the schematic: 0.95316 GHz (at least 0.85, at most 1.15)
+row tank_amplitude, met on the schematic: 0.7268 V (at least 0.6)
 row drain_gate_peak, met on the schematic: 1.321 V (at most 1.5)
+row drain_gate_running, met on the schematic: 1.034 V (at most 1.5)
+row trim_switch_stress, met on the schematic: 0.9733 V (at most 1.5) at ss_high_cold trim_code=0
+row drain_gate_running_code0, met on the schematic: 1.212 V (at most 1.5) at ss_high_cold trim_code=0
+oscillator ss_high_cold trim_code=0: freq_ghz=1.043, tank_amplitude_v=0.9105, vdg_peak_v=1.321, vdg_running_v=1.212, trim_switch_stress_v=0.9733, tail_v=0.5248, nbias_ripple_mv=30.77, copy_ripple_mv=1.253
 ```
 
 ### macro
 
 ```
-macro ss_high_cold: enable_to_clock_ns=133.1, startup_90_ns=43.29, duty_pct=49.94, divide_ratio=4, power_mw=2.266, tail_settle_ns=8.166, vb_settle_ns=18.89
-row enable_to_clock, met on the schematic: 133.1 ns (at most 300)
+macro ss_high_cold: enable_to_clock_ns=134.2, startup_90_ns=44.9, duty_pct=49.94, divide_ratio=4, power_mw=2.294, tail_settle_ns=8.227, vb_settle_ns=24.72
+row enable_to_clock, met on the schematic: 134.2 ns (at most 300)
 row duty_cycle, met on the schematic: 49.94 % (at least 45, at most 55)
-row active_power, met on the schematic: 2.266 mW (at most 7)
+row active_power, met on the schematic: 2.294 mW (at most 7)
 row function_typical, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
 row function, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
-row startup_90, met on the schematic: 43.29 ns (at most 60)
+row startup_90, met on the schematic: 44.9 ns (at most 60)
 ```
 
 
@@ -81,16 +85,16 @@ row startup_90, met on the schematic: 43.29 ns (at most 60)
 ### tank
 
 ```
-tank ff_low_hot: zdrain_ohm=613.88, f_low=1.0425e+09, f_high=1.0969e+09, ztrans_ohm=610.44, f_ghz=1.0694, mode_q=19.673
-row tank_drain_impedance, met on the schematic: 613.8782 ohm (at least 500, at most 660)
-row tank_mode_q, met on the schematic: 19.67259 (at least 17, at most 21)
+tank ff_low_hot: zdrain_ohm=585.4, f_low=1.0367e+09, f_high=1.0932e+09, ztrans_ohm=581.95, f_ghz=1.0645, mode_q=18.843
+row tank_drain_impedance, met on the schematic: 585.3959 ohm (at least 500, at most 660)
+row tank_mode_q, met on the schematic: 18.84296 (at least 17, at most 21)
 ```
 
 ### stability
 
 ```
-stability ff_low_hot: cm_loop_gain=0.007524, cm_crossing_ghz=2.119, dm_loop_gain=2.846, dm_crossing_ghz=1.048
-row common_mode_stability, met on the schematic: 0.007524 (at most 0.5)
+stability ff_low_hot: cm_loop_gain=0.05472, cm_crossing_ghz=4.947, dm_loop_gain=2.706, dm_crossing_ghz=1.039
+row common_mode_stability, met on the schematic: 0.05472 (at most 0.5)
 ```
 
 ### detector
@@ -113,22 +117,26 @@ row buffer_first_pulse, met on the schematic: 2.00939 ns (at least 1.8)
 ### oscillator
 
 ```
-oscillator ff_low_hot: freq_ghz=1.0486, tank_amplitude_v=0.9356, vdg_peak_v=1.163, tail_v=0.4668, nbias_ripple_mv=22.91, copy_ripple_mv=1.179
-row frequency, met on the schematic: 1.0486 GHz (at least 0.85, at most 1.15)
-row tank_amplitude, met on the schematic: 0.9356 V (at least 0.6)
-row drain_gate_peak, met on the schematic: 1.163 V (at most 1.5)
+oscillator ff_low_hot: freq_ghz=1.0417, tank_amplitude_v=0.8953, vdg_peak_v=1.162, vdg_running_v=1.151, trim_switch_stress_v=1.082, tail_v=0.4694, nbias_ripple_mv=23.82, copy_ripple_mv=1.298
+row frequency, met on the schematic: 1.0417 GHz (at least 0.85, at most 1.15)
+row tank_amplitude, met on the schematic: 0.8953 V (at least 0.6)
+row drain_gate_peak, met on the schematic: 1.162 V (at most 1.5)
+row drain_gate_running, met on the schematic: 1.151 V (at most 1.5)
+row trim_switch_stress, met on the schematic: 0.8548 V (at most 1.5) at ff_low_hot trim_code=0
+row drain_gate_running_code0, met on the schematic: 1.322 V (at most 1.5) at ff_low_hot trim_code=0
+oscillator ff_low_hot trim_code=0: freq_ghz=1.1287, tank_amplitude_v=1.056, vdg_peak_v=1.322, vdg_running_v=1.322, trim_switch_stress_v=0.8548, tail_v=0.4746, nbias_ripple_mv=23.97, copy_ripple_mv=1.04
 ```
 
 ### macro
 
 ```
-macro ff_low_hot: enable_to_clock_ns=100, startup_90_ns=36.44, duty_pct=50.27, divide_ratio=4, power_mw=1.924, tail_settle_ns=7.769, vb_settle_ns=13.44
-row enable_to_clock, met on the schematic: 100 ns (at most 300)
+macro ff_low_hot: enable_to_clock_ns=101.7, startup_90_ns=38.16, duty_pct=50.27, divide_ratio=4, power_mw=1.951, tail_settle_ns=7.78, vb_settle_ns=17.9
+row enable_to_clock, met on the schematic: 101.7 ns (at most 300)
 row duty_cycle, met on the schematic: 50.27 % (at least 45, at most 55)
-row active_power, met on the schematic: 1.924 mW (at most 7)
-row function_typical, met on the schematic: 3.99998 (at least 3.99, at most 4.01)
-row function, met on the schematic: 3.99998 (at least 3.99, at most 4.01)
-row startup_90, met on the schematic: 36.44 ns (at most 60)
+row active_power, met on the schematic: 1.951 mW (at most 7)
+row function_typical, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
+row function, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
+row startup_90, met on the schematic: 38.16 ns (at most 60)
 ```
 
 
@@ -137,16 +145,16 @@ row startup_90, met on the schematic: 36.44 ns (at most 60)
 ### tank
 
 ```
-tank ss_low_cold_fast_passives: zdrain_ohm=614.15, f_low=1.0428e+09, f_high=1.0971e+09, ztrans_ohm=610.72, f_ghz=1.0696, mode_q=19.677
-row tank_drain_impedance, met on the schematic: 614.1473 ohm (at least 500, at most 660)
-row tank_mode_q, met on the schematic: 19.67663 (at least 17, at most 21)
+tank ss_low_cold_fast_passives: zdrain_ohm=585.91, f_low=1.0368e+09, f_high=1.0933e+09, ztrans_ohm=582.48, f_ghz=1.0647, mode_q=18.856
+row tank_drain_impedance, met on the schematic: 585.9132 ohm (at least 500, at most 660)
+row tank_mode_q, met on the schematic: 18.85621 (at least 17, at most 21)
 ```
 
 ### stability
 
 ```
-stability ss_low_cold_fast_passives: cm_loop_gain=0.01254, cm_crossing_ghz=2.095, dm_loop_gain=3.205, dm_crossing_ghz=1.049
-row common_mode_stability, met on the schematic: 0.01254 (at most 0.5)
+stability ss_low_cold_fast_passives: cm_loop_gain=0.07821, cm_crossing_ghz=4.867, dm_loop_gain=3.02, dm_crossing_ghz=1.039
+row common_mode_stability, met on the schematic: 0.07821 (at most 0.5)
 ```
 
 ### detector
@@ -169,22 +177,26 @@ row buffer_first_pulse, met on the schematic: 1.9891 ns (at least 1.8)
 ### oscillator
 
 ```
-oscillator ss_low_cold_fast_passives: freq_ghz=1.0507, tank_amplitude_v=0.8613, vdg_peak_v=1.081, tail_v=0.3388, nbias_ripple_mv=29.07, copy_ripple_mv=1.671
-row frequency, met on the schematic: 1.0507 GHz (at least 0.85, at most 1.15)
-row tank_amplitude, met on the schematic: 0.8613 V (at least 0.6)
+oscillator ss_low_cold_fast_passives: freq_ghz=1.0433, tank_amplitude_v=0.8099, vdg_peak_v=1.081, vdg_running_v=1.067, trim_switch_stress_v=1.082, tail_v=0.3284, nbias_ripple_mv=28.66, copy_ripple_mv=1.596
+row frequency, met on the schematic: 1.0433 GHz (at least 0.85, at most 1.15)
+row tank_amplitude, met on the schematic: 0.8099 V (at least 0.6)
 row drain_gate_peak, met on the schematic: 1.081 V (at most 1.5)
+row drain_gate_running, met on the schematic: 1.067 V (at most 1.5)
+row trim_switch_stress, met on the schematic: 0.8297 V (at most 1.5) at ss_low_cold_fast_passives trim_code=0
+row drain_gate_running_code0, met on the schematic: 1.25 V (at most 1.5) at ss_low_cold_fast_passives trim_code=0
+oscillator ss_low_cold_fast_passives trim_code=0: freq_ghz=1.1313, tank_amplitude_v=0.9947, vdg_peak_v=1.259, vdg_running_v=1.25, trim_switch_stress_v=0.8297, tail_v=0.3686, nbias_ripple_mv=33.23, copy_ripple_mv=1.693
 ```
 
 ### macro
 
 ```
-macro ss_low_cold_fast_passives: enable_to_clock_ns=117.4, startup_90_ns=39.72, duty_pct=49.72, divide_ratio=4, power_mw=1.693, tail_settle_ns=7.696, vb_settle_ns=13.89
-row enable_to_clock, met on the schematic: 117.4 ns (at most 300)
+macro ss_low_cold_fast_passives: enable_to_clock_ns=117.3, startup_90_ns=42.93, duty_pct=49.72, divide_ratio=4, power_mw=1.711, tail_settle_ns=7.864, vb_settle_ns=18.36
+row enable_to_clock, met on the schematic: 117.3 ns (at most 300)
 row duty_cycle, met on the schematic: 49.72 % (at least 45, at most 55)
-row active_power, met on the schematic: 1.693 mW (at most 7)
-row function_typical, met on the schematic: 3.99998 (at least 3.99, at most 4.01)
-row function, met on the schematic: 3.99998 (at least 3.99, at most 4.01)
-row startup_90, met on the schematic: 39.72 ns (at most 60)
+row active_power, met on the schematic: 1.711 mW (at most 7)
+row function_typical, met on the schematic: 4 (at least 3.99, at most 4.01)
+row function, met on the schematic: 4 (at least 3.99, at most 4.01)
+row startup_90, met on the schematic: 42.93 ns (at most 60)
 ```
 
 
@@ -193,16 +205,16 @@ row startup_90, met on the schematic: 39.72 ns (at most 60)
 ### tank
 
 ```
-tank ff_high_cold_slow_passives: zdrain_ohm=503.38, f_low=9.4109e+08, f_high=9.9544e+08, ztrans_ohm=499.94, f_ghz=0.96788, mode_q=17.807
-row tank_drain_impedance, met on the schematic: 503.3809 ohm (at least 500, at most 660)
-row tank_mode_q, met on the schematic: 17.80682 (at least 17, at most 21)
+tank ff_high_cold_slow_passives: zdrain_ohm=492.14, f_low=9.4307e+08, f_high=9.9898e+08, ztrans_ohm=488.7, f_ghz=0.97062, mode_q=17.359
+row tank_drain_impedance, missed on the schematic: 492.1386 ohm (at least 500, at most 660)
+row tank_mode_q, met on the schematic: 17.35915 (at least 17, at most 21)
 ```
 
 ### stability
 
 ```
-stability ff_high_cold_slow_passives: cm_loop_gain=8.646e-05, cm_crossing_ghz=26.52, dm_loop_gain=2.818, dm_crossing_ghz=0.9512
-row common_mode_stability, met on the schematic: 8.646e-05 (at most 0.5)
+stability ff_high_cold_slow_passives: cm_loop_gain=0.05187, cm_crossing_ghz=4.548, dm_loop_gain=2.755, dm_crossing_ghz=0.9499
+row common_mode_stability, met on the schematic: 0.05187 (at most 0.5)
 ```
 
 ### detector
@@ -225,20 +237,24 @@ row buffer_first_pulse, met on the schematic: 2.0055 ns (at least 1.8)
 ### oscillator
 
 ```
-oscillator ff_high_cold_slow_passives: freq_ghz=0.95275, tank_amplitude_v=0.8264, vdg_peak_v=1.321, tail_v=0.592, nbias_ripple_mv=25.34, copy_ripple_mv=1.148
-row frequency, met on the schematic: 0.95275 GHz (at least 0.85, at most 1.15)
-row tank_amplitude, met on the schematic: 0.8264 V (at least 0.6)
+oscillator ff_high_cold_slow_passives: freq_ghz=0.95296, tank_amplitude_v=0.8017, vdg_peak_v=1.321, vdg_running_v=1.101, trim_switch_stress_v=1.322, tail_v=0.5864, nbias_ripple_mv=25.61, copy_ripple_mv=1.099
+row frequency, met on the schematic: 0.95296 GHz (at least 0.85, at most 1.15)
+row tank_amplitude, met on the schematic: 0.8017 V (at least 0.6)
 row drain_gate_peak, met on the schematic: 1.321 V (at most 1.5)
+row drain_gate_running, met on the schematic: 1.101 V (at most 1.5)
+row trim_switch_stress, met on the schematic: 1.009 V (at most 1.5) at ff_high_cold_slow_passives trim_code=0
+row drain_gate_running_code0, met on the schematic: 1.285 V (at most 1.5) at ff_high_cold_slow_passives trim_code=0
+oscillator ff_high_cold_slow_passives trim_code=0: freq_ghz=1.0428, tank_amplitude_v=0.9868, vdg_peak_v=1.321, vdg_running_v=1.285, trim_switch_stress_v=1.009, tail_v=0.6238, nbias_ripple_mv=29.64, copy_ripple_mv=1.147
 ```
 
 ### macro
 
 ```
-macro ff_high_cold_slow_passives: enable_to_clock_ns=118.3, startup_90_ns=40.16, duty_pct=50.1, divide_ratio=4, power_mw=2.474, tail_settle_ns=7.455, vb_settle_ns=18.44
+macro ff_high_cold_slow_passives: enable_to_clock_ns=118.3, startup_90_ns=41.23, duty_pct=50.1, divide_ratio=4, power_mw=2.504, tail_settle_ns=7.493, vb_settle_ns=24.12
 row enable_to_clock, met on the schematic: 118.3 ns (at most 300)
 row duty_cycle, met on the schematic: 50.1 % (at least 45, at most 55)
-row active_power, met on the schematic: 2.474 mW (at most 7)
+row active_power, met on the schematic: 2.504 mW (at most 7)
 row function_typical, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
 row function, met on the schematic: 3.99999 (at least 3.99, at most 4.01)
-row startup_90, met on the schematic: 40.16 ns (at most 60)
+row startup_90, met on the schematic: 41.23 ns (at most 60)
 ```
