@@ -25,6 +25,9 @@ low the macro draws at most 2 uA, so the MCU can sleep between bursts.
                                   CLKOUT                                      READY
 ```
 
+The trim bank (circuits/trim.spice) hangs on dp, dn, gp and gn beside the
+tank's tuning capacitors and is set by the static code on TRIM5 ... TRIM0.
+
 The oscillator starts from the EN edge. The detector trips once the gate swing
 passes about 0.15 V a side, the qualifier counts 16 divided cycles with det
 high, and the clock gate then passes whole CLKOUT pulses from the next low
