@@ -1,4 +1,4 @@
-wakeclk whole macro from the EN edge, two bursts
+wakeclk whole macro from the EN edge
 
 .include benches/parts.spice
 .include circuits/wakeclk.spice
@@ -12,12 +12,9 @@ xiref iref iref_source
 * EN: 100 ps ramps at times that the control block sets while the run is
 * paused (each source holds one edge time in volts, 1 s meaning never), then a
 * kit buffer
-vrise1 rise1 0 5n
-vfall1 fall1 0 1
-vrise2 rise2 0 1
-vfall2 fall2 0 1
-ben en_ramp 0 v = {vdd} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(fall1)) / 100p, 1), 0)
-+ + max(min((time - v(rise2)) / 100p, 1), 0) - max(min((time - v(fall2)) / 100p, 1), 0))
+vrise rise 0 5n
+vfall fall 0 1
+ben en_ramp 0 v = {vdd} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(fall)) / 100p, 1), 0))
 xen en en_ramp vload 0 sg13g2_buf_1
 
 xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 wakeclk
@@ -28,22 +25,21 @@ xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_co
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
-* 1 mV seed: during each EN rising ramp this source moves a charge of
+* 1 mV seed: during the EN rising ramp this source moves a charge of
 * 2.7 pF x 0.5 mV into dp and out of dn, the drain tuning capacitance's share
 * of a 1 mV differential step. It lasts 200 ps, too short for the windings to
 * take current, so the imbalance starts on the capacitors alone.
 .param seed_charge = {2.7p * 0.5m}
-bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise1)) / 100p, 1), 0) - max(min((time - v(rise1) - 100p) / 100p, 1), 0)
-+ + max(min((time - v(rise2)) / 100p, 1), 0) - max(min((time - v(rise2) - 100p) / 100p, 1), 0))
+bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.nbias) v(xdut.xmacro.vb) i(vdd)
 
-* first burst: run to READY, then count twelve CLKOUT rising edges
+* READY, then twelve CLKOUT rising edges
 stop when v(ready) > 0.5
-tran 10p 1200n 0 10p
+tran 10p 600n 0 10p
 let edges = 0
 while edges < 12
   delete all
@@ -55,32 +51,9 @@ while edges < 12
   let edges = edges + 1
 end
 let now = time[length(time) - 1]
-alter vfall1 dc = $&now
+alter vfall dc = $&now
 
-* 100 ns of power-down, then the second burst
-delete all
-let wake = now + 100n
-stop when time > $&wake
-resume
-let now = time[length(time) - 1]
-alter vrise2 dc = $&now
-delete all
-stop when v(ready) > 0.5
-resume
-let edges = 0
-while edges < 12
-  delete all
-  stop when v(clkout) < 0.3
-  resume
-  delete all
-  stop when v(clkout) > 0.6
-  resume
-  let edges = edges + 1
-end
-let now = time[length(time) - 1]
-alter vfall2 dc = $&now
-
-* stop 10 ns after the second EN fall
+* stop 10 ns after EN falls, so CLKOUT is seen held low
 delete all
 let finish = now + 10n
 stop when time > $&finish

@@ -14,7 +14,8 @@ cwire out vss 50f
 xload sink out vdd vss sg13g2_buf_4
 .ends output_load
 
-* trim code: each pin through a kit buffer from the bench's own supply
+* trim code: each pin from the bench's own supply through 1 kohm, the output
+* impedance of a register pin, since the level never moves
 .subckt trim_source trim5 trim4 trim3 trim2 trim1 trim0 vdd vss code=32
 elevel5 level5 vss vdd vss {floor(code / 32) - 2 * floor(code / 64)}
 elevel4 level4 vss vdd vss {floor(code / 16) - 2 * floor(code / 32)}
@@ -22,10 +23,10 @@ elevel3 level3 vss vdd vss {floor(code / 8) - 2 * floor(code / 16)}
 elevel2 level2 vss vdd vss {floor(code / 4) - 2 * floor(code / 8)}
 elevel1 level1 vss vdd vss {floor(code / 2) - 2 * floor(code / 4)}
 elevel0 level0 vss vdd vss {code - 2 * floor(code / 2)}
-xdrive5 trim5 level5 vdd vss sg13g2_buf_1
-xdrive4 trim4 level4 vdd vss sg13g2_buf_1
-xdrive3 trim3 level3 vdd vss sg13g2_buf_1
-xdrive2 trim2 level2 vdd vss sg13g2_buf_1
-xdrive1 trim1 level1 vdd vss sg13g2_buf_1
-xdrive0 trim0 level0 vdd vss sg13g2_buf_1
+rdrive5 level5 trim5 1k
+rdrive4 level4 trim4 1k
+rdrive3 level3 trim3 1k
+rdrive2 level2 trim2 1k
+rdrive1 level1 trim1 1k
+rdrive0 level0 trim0 1k
 .ends trim_source

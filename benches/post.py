@@ -45,12 +45,8 @@ def oscillator_figures(vdd, data):
 
 
 def macro_figures(vdd, data):
-    bursts = macro.measure(data, vdd, bursts=2)
-    for k, burst in enumerate(bursts, start=1):
-        print(f"note: burst {k}: enable to clock {burst.enable_to_clock_ns:.1f} ns, start-up {burst.startup_90_ns:.1f} ns, "
-              f"duty {burst.duty_pct:.2f} %, ratio {burst.divide_ratio:.4f}, power {burst.power_mw:.3f} mW, "
-              f"tail gate settled in {burst.tail_settle_ns:.1f} ns, VB in {burst.vb_settle_ns:.1f} ns")
-    result = macro.worst(bursts)
+    (result,) = macro.measure(data, vdd, bursts=1)
+    print(f"note: tail gate settled in {result.tail_settle_ns:.1f} ns, VB in {result.vb_settle_ns:.1f} ns")
     return [
         ("enable_to_clock_ns", f"{result.enable_to_clock_ns:.4g}"),
         ("startup_90_ns", f"{result.startup_90_ns:.4g}"),
@@ -78,9 +74,13 @@ def rerun_figures(det_at_fall):
 
 def stop_figures(vdd, data):
     stop = modes.measure_stop(data, vdd)
-    print(f"note: enable to clock {stop.burst.enable_to_clock_ns:.1f} ns, drain-to-gate peak while running "
-          f"{stop.vdg_running_v:.3f} V, tank left at the end {100 * stop.ringdown_left:.2f} %")
-    return [("stop_to_low_ns", f"{stop.stop_to_low_ns:.4g}"), ("vdg_ringdown_v", f"{stop.vdg_ringdown_v:.4g}")]
+    again = stop.again
+    print(f"note: first burst: enable to clock {stop.burst.enable_to_clock_ns:.1f} ns, drain-to-gate peak while "
+          f"running {stop.vdg_running_v:.3f} V, tank left when EN rises again {100 * stop.ringdown_left:.2f} %")
+    print(f"note: burst after the power-down: det to READY {again.det_to_ready_ns:.1f} ns, "
+          f"start-up {again.burst.startup_90_ns:.1f} ns, duty {again.burst.duty_pct:.2f} %, ratio {again.burst.divide_ratio:.4f}")
+    return [("stop_to_low_ns", f"{stop.stop_to_low_ns:.4g}"), ("vdg_ringdown_v", f"{stop.vdg_ringdown_v:.4g}"),
+            ("enable_to_clock_ns", f"{again.enable_to_clock_ns:.4g}"), ("qualify_edges", f"{again.qualify_edges}")]
 
 
 def powerup_figures(vdd, data):

@@ -27,14 +27,16 @@ xready_load ready vload 0 output_load
 .param seed_charge = {2.7p * 0.5m}
 bseed xdut.xmacro.dn xdut.xmacro.dp i = {seed_charge / 100p} * (max(min((time - v(rise)) / 100p, 1), 0) - max(min((time - v(rise) - 100p) / 100p, 1), 0))
 
-* The step is left to the truncation-error control under a 1 ns ceiling, so it
-* grows once the macro is quiet while the burst still runs at fine steps.
+* The step ceiling is 50 ps, 20 steps a tank period. Under a 1 ns ceiling the
+* truncation-error control took steps near 1 ns while the tank was still at
+* its seed, and gear damped the seed faster than the tank grew, so READY never
+* rose (doc/notes/powerdown-bench-slow-start.md).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) i(vdd)
 stop when v(ready) > 0.5
-tran 1n 3000n 0 1n
+tran 50p 3000n 0 50p
 let now = time[length(time) - 1]
 alter vfall dc = $&now
 delete all

@@ -32,9 +32,13 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.det) v(xdut.xmacro.ckdiv) i(vdd)
 
-* READY, twelve CLKOUT rising edges, then 1 ns so the last one completes
+* READY, twelve CLKOUT rising edges, then 1 ns so the last one completes.
+* The step ceiling is 25 ps, not the other decks' 10 ps, because the quiet
+* 1 us ramp would otherwise take 100,000 steps. After EN the truncation error
+* sets the step; against a 10 ps ceiling at tt this moved EN to clock by
+* 0.4 ns and the start-up by 0.7 ns (doc/notes/simulation-time.md).
 stop when v(ready) > 0.5
-tran 10p 1600n 0 10p
+tran 10p 1600n 0 25p
 let edges = 0
 while edges < 12
   delete all

@@ -9,6 +9,9 @@ reading of the plan added S1. A review of the first landing, made from its
 netlists and the waveforms of a clean-clone sign-off run, added F1 to F5. A
 review of the frequency-trim plan added T1 to T5, and a review of the drawn
 core, the model and the logic added G1 to G7; both came in with the trim.
+A review of the trim landing added H1 to H6, of which H1, the time that CI
+takes, is closed here and the rest come with the amplitude regulation and the
+drawn trim bank.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +75,11 @@ core, the model and the logic added G1 to G7; both came in with the trim.
      - medium
      - EN low shorts the hold and reference nodes to VSS and holds the
        comparator in reset.
-     - The macro bench's second burst after 100 ns of power-down, with the
-       worse enable_to_clock_ns of the two; pd_hold_v of the detector bench.
+     - The stop bench's later burst, 100 ns after a stop while running,
+       which gives no value unless det falls with EN and rises again (rows
+       stop_restart_enable_to_clock and stop_restart_qualify at tt,
+       slow_cold and fast_cold); the recount rows; pd_hold_v of the
+       detector bench.
    * - R7
      - The 1 mV seed decays while the bias settles, and a .ic on an inductive
        node stores far more energy in the winding than in the capacitor.
@@ -101,9 +107,9 @@ core, the model and the logic added G1 to G7; both came in with the trim.
      - Thirteen whole-macro runs, faults that rerun macro rows and a power-down
        deck stepping at 1 GHz for 2 us took CI to the half-hour mark.
      - medium
-     - The macro run stops 10 ns after the second burst's twelfth qualified
-       edge, the power-down deck lets its step grow once quiet, and the
-       planted fault aims at the stability row.
+     - The macro run stops 10 ns after its twelfth qualified edge (one
+       burst since H1), the power-down deck lets its step grow once quiet up
+       to a 50 ps ceiling, and the planted fault aims at the stability row.
      - The CPU time that each bench prints; the CI time of each landing.
    * - S1
      - No row failed when the clock was released early or its first pulse was
@@ -112,8 +118,9 @@ core, the model and the logic added G1 to G7; both came in with the trim.
        70 ns early in the second, while divide_ratio and duty_pct still read
        right.
      - high
-     - The macro bench gives no value unless, in both bursts, CLKOUT stays
-       low from EN until READY and again one divided period after EN falls,
+     - The macro bench, and the stop bench in its later burst, give no value
+       unless CLKOUT stays low from EN until READY and again one divided
+       period after EN falls,
        and its first high and low phases are at least 90% of the steady
        ones. The buffer's clock-gate latch is reset by EN low.
      - Every macro row (enable_to_clock, duty_cycle, function and their
@@ -254,8 +261,8 @@ core, the model and the logic added G1 to G7; both came in with the trim.
        The crossings meet every row but the tank's drain impedance where
        the passives are slow, ss_high_cold and ff_high_cold_slow_passives
        (491.8 and 492.1 ohm), as at the slow corners. At 40 uA the amplitude at slow misses as before (0.506 V);
-       the power-down bench gave no value at slow
-       (doc/notes/powerdown-bench-slow-start.md).
+       the power-down bench gave no value at slow until its step ceiling
+       went to 50 ps (doc/notes/powerdown-bench-slow-start.md).
      - doc/crossings.md and doc/iref-range.md.
    * - G5
      - At slow_cold the tail node averaged 0.30 V and fell to 0.19 V at its
@@ -289,3 +296,19 @@ core, the model and the logic added G1 to G7; both came in with the trim.
        own is later work.
      - The datasheet's phase-noise section. The second-method make target is
        not built yet (later work).
+   * - H1
+     - CI took 58 minutes against its 30-minute aim. Thirteen whole-macro
+       runs each ran two bursts at about 7 ps a step, because the
+       qualifier's XSPICE devices cut ngspice's trtol from 7 to 1 for the
+       whole circuit; every bench drove the static TRIM pins through kit
+       buffers; the power-up bench ran its supply ramp at a 10 ps ceiling;
+       and the long project runs started late, since signoff starts the runs
+       in the order of the rows.
+     - high
+     - One burst in the macro bench, with the later burst after a stop moved
+       to the stop bench under rows of its own; TRIM driven through 1 kohm
+       from the code source; trtol set back to 7; the power-up ceiling at
+       25 ps; the project rows ordered longest first. Each step's CPU time
+       and its effect on the figures are in doc/notes/simulation-time.md.
+     - The CI time and the sign-off's CPU time of the clean-clone CI run
+       named in the README (CI time).

@@ -1,4 +1,4 @@
-"""Figures of the whole-macro bench: two bursts from the EN edge.
+"""Figures of the whole-macro benches: bursts from the EN edge.
 
 Each burst must deliver a clean qualified clock, or the bench gives no value:
 CLKOUT stays low from EN rising until READY and again from one divided period
@@ -131,22 +131,7 @@ def tail_settle(time, node, start, stop, share=0.05, period=0.0):
     return float(outside[-1] - start)
 
 
-def worst(bursts):
-    """One figure set from several bursts, the worse value of each."""
-    if not bursts:
-        raise MeasureError("no burst")
-    return Burst(
-        enable_to_clock_ns=max(b.enable_to_clock_ns for b in bursts),
-        startup_90_ns=max(b.startup_90_ns for b in bursts),
-        duty_pct=max((b.duty_pct for b in bursts), key=lambda value: abs(value - 50.0)),
-        divide_ratio=max((b.divide_ratio for b in bursts), key=lambda value: abs(value - 4.0)),
-        power_mw=max(b.power_mw for b in bursts),
-        tail_settle_ns=max(b.tail_settle_ns for b in bursts),
-        vb_settle_ns=max(b.vb_settle_ns for b in bursts),
-    )
-
-
-def measure(data, vdd, bursts=2):
+def measure(data, vdd, bursts=1):
     """Split the run at the EN edges and measure every burst."""
     en_rises = crossings(data["time"], data["en"], vdd / 2, "rise")
     en_falls = crossings(data["time"], data["en"], vdd / 2, "fall")

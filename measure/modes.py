@@ -1,4 +1,4 @@
-"""Figures of the mode benches: an aborted burst before a final one, a stop while running, a power-up."""
+"""Figures of the mode benches: an aborted burst before a final one, a stop while running and a later burst, a power-up."""
 
 from dataclasses import dataclass
 
@@ -13,7 +13,7 @@ RINGDOWN_LEFT = 0.05
 SUPPLY_GOOD = 0.99
 
 BURST_VECTORS = ("en", "ready", "clkout", "tank", "idd", "det", "ckdiv")
-STOP_VECTORS = ("en", "ready", "clkout", "tank", "idd", "vdg_p", "vdg_n")
+STOP_VECTORS = ("en", "ready", "clkout", "tank", "idd", "det", "ckdiv", "vdg_p", "vdg_n")
 
 
 @dataclass
@@ -31,6 +31,7 @@ class Stop:
     vdg_running_v: float
     ringdown_left: float
     burst: macro.Burst
+    again: Final
 
 
 def _require(data, names):
@@ -91,34 +92,41 @@ def measure_rerun(data, vdd, det_at_fall):
 
 
 def measure_stop(data, vdd):
-    """EN falls while the clock runs: time to CLKOUT low for good, drain-to-gate stress in the ring-down."""
+    """EN falls while the clock runs: CLKOUT low for good, the ring-down's stress, then the burst after power-down."""
     _require(data, STOP_VECTORS)
     rises, falls = _edges(data, vdd)
-    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
-        raise MeasureError(f"{rises.size} EN rises and {falls.size} falls, one of each expected")
-    rise, fall = rises[0], falls[0]
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"{rises.size} EN rises and {falls.size} falls, a rise, a fall and a rise expected")
+    rise, fall, again = rises[0], falls[0], rises[1]
     time = data["time"]
+    clkout = data["clkout"]
 
-    burst = macro.measure_burst(data, vdd, rise, fall, None)
+    burst = macro.measure_burst(data, vdd, rise, fall, again)
 
-    if data["clkout"][-1] > macro.LOW_SHARE * vdd:
-        raise MeasureError("CLKOUT is not low at the end of the run")
-    lows = crossings(time, data["clkout"], macro.LOW_SHARE * vdd, "fall")
+    if float(np.interp(again, time, clkout)) > macro.LOW_SHARE * vdd:
+        raise MeasureError(f"CLKOUT is not low when EN rises again at {again * 1e9:.1f} ns")
+    lows = crossings(time, clkout, macro.LOW_SHARE * vdd, "fall")
+    lows = lows[lows < again]
     if lows.size == 0 or lows[-1] <= fall:
         raise MeasureError(f"CLKOUT was already low when EN fell at {fall * 1e9:.1f} ns")
 
-    # the ring-down must be over by the end, or its peak stress may still be ahead
+    # the ring-down must be over before EN rises again, or its peak stress may be cut off
     _, running = cycle_peaks(time, data["tank"], rise, fall)
-    _, decaying = cycle_peaks(time, data["tank"], fall, time[-1])
+    _, decaying = cycle_peaks(time, data["tank"], fall, again)
     left = float(decaying[-1] / np.mean(running[-40:]))
     if left > RINGDOWN_LEFT:
-        raise MeasureError(f"the tank still swings {100 * left:.0f}% of its amplitude at the end of the run")
+        raise MeasureError(f"the tank still swings {100 * left:.0f}% of its amplitude when EN rises again")
 
-    after = time >= fall
-    stress = max(float(np.max(data["vdg_p"][after])), float(np.max(data["vdg_n"][after])))
+    down = (time >= fall) & (time < again)
+    stress = max(float(np.max(data["vdg_p"][down])), float(np.max(data["vdg_n"][down])))
     before = (time >= fall - 40e-9) & (time < fall)
     running_stress = max(float(np.max(data["vdg_p"][before])), float(np.max(data["vdg_n"][before])))
-    return Stop((lows[-1] - fall) * 1e9, stress, running_stress, left, burst)
+
+    # the burst after the power-down qualifies afresh: det falls and rises again
+    later = macro.measure_burst(data, vdd, again, None, None)
+    edges, delay = qualify(data, vdd, again)
+    return Stop((lows[-1] - fall) * 1e9, stress, running_stress, left, burst,
+                Final(later.enable_to_clock_ns, edges, delay * 1e9, later))
 
 
 def measure_powerup(data, vdd):

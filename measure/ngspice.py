@@ -18,7 +18,8 @@ class BenchError(RuntimeError):
 
 def spiceinit(folder, extra_osdi=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    # xtrtol: the qualifier's XSPICE bridges would cut trtol to 1 for the whole circuit (signoff/wakeclk.toml)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set xtrtol=7"]
     lines += [f"osdi {kit / name}" for name in KIT_OSDI]
     lines += [f"osdi {path}" for path in extra_osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -179,20 +179,6 @@ def test_wrong_burst_count_gives_no_value():
         macro.measure(burst_data(), VDD, bursts=2)
 
 
-def test_worst_of_bursts_in_either_order():
-    slow = macro.Burst(150.0, 50.0, 47.0, 4.0, 2.0, 20.0, 9.0)
-    fast = macro.Burst(120.0, 40.0, 52.5, 3.5, 2.5, 25.0, 7.0)
-    for pair in ([slow, fast], [fast, slow]):
-        result = macro.worst(pair)
-        assert result.enable_to_clock_ns == 150.0
-        assert result.startup_90_ns == 50.0
-        assert result.duty_pct == 47.0
-        assert result.divide_ratio == 3.5
-        assert result.power_mw == 2.5
-        assert result.tail_settle_ns == 25.0
-        assert result.vb_settle_ns == 9.0
-
-
 # the oscillator bench
 
 def test_oscillator_figures():

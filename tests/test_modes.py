@@ -135,17 +135,20 @@ def test_rerun_missing_vector_gives_no_value(name):
 
 # stop
 
-def stop_data(fall=169e-9, clock_stop=169.4e-9, end=200e-9, swap=False):
-    time = np.arange(0, end, STEP)
+def stop_data(fall=169e-9, clock_stop=169.4e-9, again=270e-9, swap=False, stale=False):
+    time = np.arange(0, again + 161e-9, STEP)
     rise = 5e-9
-    data = {"time": time}
-    data["en"] = high(time, rise, fall)
-    data["ready"] = high(time, 120.3e-9, fall + 0.3e-9)
-    data["clkout"] = square(time, 124e-9, PERIOD, stop=clock_stop)
-    data["tank"] = envelope(time, rise, fall) * np.sin(2 * np.pi * time / 1e-9)
+    data = final_burst(time, again)
+    data["time"] = time
+    data["en"] = high(time, rise, fall) + high(time, again)
+    data["ready"] = data["ready"] + high(time, 120.3e-9, fall + 0.3e-9)
+    data["clkout"] = data["clkout"] + square(time, 124e-9, PERIOD, stop=clock_stop)
+    data["tank"] = data["tank"] + envelope(time, rise, fall) * np.sin(2 * np.pi * time / 1e-9) * (time < again)
+    data["ckdiv"] = data["ckdiv"] + square(time, 7e-9, PERIOD, stop=fall)
+    data["det"] = np.maximum(data["det"], high(time, 43.3e-9, None if stale else fall + 0.2e-9))
     data["idd"] = np.full_like(time, 2e-3)
     bump = np.exp(-(((time - fall - 3e-9) / 1e-9) ** 2)) * (time >= fall)
-    running = np.where(time < fall, 1.2, 1.0)
+    running = np.where((time < fall) | (time >= again), 1.2, 1.0)
     vdg = (running + 0.3 * bump, running + 0.25 * bump)
     data["vdg_p"], data["vdg_n"] = vdg[::-1] if swap else vdg
     return data
@@ -158,6 +161,8 @@ def test_stop_gives_known_figures(swap):
     assert stop.vdg_ringdown_v == pytest.approx(1.3, abs=1e-3)
     assert stop.vdg_running_v == pytest.approx(1.2, abs=1e-3)
     assert stop.ringdown_left < 0.01
+    assert stop.again.enable_to_clock_ns == pytest.approx(114.0, abs=0.05)
+    assert stop.again.qualify_edges == 18
 
 
 def test_slow_stop_is_measured_in_full():
@@ -177,13 +182,27 @@ def test_stop_in_a_low_phase_gives_no_value():
 
 def test_unfinished_ringdown_gives_no_value():
     with pytest.raises(MeasureError, match="still swings"):
-        modes.measure_stop(stop_data(end=175e-9), VDD)
+        modes.measure_stop(stop_data(again=175e-9), VDD)
 
 
-def test_stop_missing_vector_gives_no_value():
+def test_stale_detector_after_power_down_gives_no_value():
+    # det held through the power-down never rises in the later burst
+    with pytest.raises(MeasureError, match="det low"):
+        modes.measure_stop(stop_data(stale=True), VDD)
+
+
+def test_stop_without_a_later_burst_gives_no_value():
     data = stop_data()
-    del data["vdg_n"]
-    with pytest.raises(MeasureError, match="vdg_n"):
+    data["en"] = high(data["time"], 5e-9, 169e-9)
+    with pytest.raises(MeasureError, match="a rise, a fall and a rise"):
+        modes.measure_stop(data, VDD)
+
+
+@pytest.mark.parametrize("name", ["vdg_n", "det"])
+def test_stop_missing_vector_gives_no_value(name):
+    data = stop_data()
+    del data[name]
+    with pytest.raises(MeasureError, match=name):
         modes.measure_stop(data, VDD)
 
 

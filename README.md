@@ -226,7 +226,7 @@ rendered with KLayout's Python module ($PYTHON_EXE). `signoff` judges every figu
 against the specification's locked limits; only a run whose last line is
 SIGNOFF PASS is signed off.
 
-    make sim            # the whole macro at tt, two bursts from EN, with its figures
+    make sim            # the whole macro at tt, one burst from EN, with its figures
     make check          # pytest, then signoff run on each configuration in signoff/
     make layout         # build/gds/core.gds from layout/core.py
     make layout-png     # doc/core_layout.png from the GDS

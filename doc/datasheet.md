@@ -60,9 +60,8 @@ At 40 uA the tank amplitude misses its 0.6 V at slow_cold (0.506 V) and slow_hot
 takes 60.2 and 64.4 ns there, over the 60 ns that the stretch row sets at tt. These IREF figures are
 from `make -j6 iref-range` with the trim bank at code 32, recorded in doc/iref-range.md, with the core extracted. In
 that rerun the power-down bench gave no value at slow_cold and slow_hot at 40 and at 60 uA: READY never rose within
-its 3 us window, although the whole-macro bench qualified at both corners and both currents within 145 ns. The
-power-down deck lets its time step grow to 1 ns, and before the bank it gave values at 60 uA there; the cause is not
-established (doc/notes/powerdown-bench-slow-start.md). The sign-off run judges power-down current at fast_hot only.
+its 3 us window, because under a 1 ns step ceiling the integration damped the tank's seed. With a 50 ps ceiling the
+same four runs gave 0.0063 uA at slow_cold and 0.019 uA at slow_hot (doc/notes/powerdown-bench-slow-start.md). The sign-off run judges power-down current at fast_hot only.
 At 60 uA and fast_cold the running drain-to-gate peak is already 1.454 V at code 32; code 0 at 60 uA was not run.
 
 The macro has no power-on reset. EN low resets the qualifier, the clock-gate latch, the divider and the detector's

@@ -8,10 +8,13 @@ ckdiv runs, and taking the worse burst hides nothing when the early edge makes
 that burst look faster. Every row would have passed while the MCU got an
 unqualified clock.
 
-The bench now gives no value unless, in both bursts, CLKOUT stays below 10% of
-VDD from EN rising until READY and again from one divided period after EN
-falls, and its first high and low phases are at least 90% of the steady ones
-(measure/macro.py). tests/test_measure.py plants an early clock, a runt first
+The bench now gives no value unless CLKOUT stays below 10% of VDD from EN
+rising until READY and again from one divided period after EN falls, and its
+first high and low phases are at least 90% of the steady ones
+(measure/macro.py). It first did so in both of two bursts; since the macro
+bench runs one burst (doc/notes/simulation-time.md), the stop bench applies
+the same test to its later burst, 100 ns after a stop while running
+(measure/modes.py). tests/test_measure.py plants an early clock, a runt first
 pulse and a clock that is not held after EN falls in synthetic bursts.
 
 We also ran the real macro once at tt with the clock-gate latch taking the
