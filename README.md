@@ -36,8 +36,8 @@ phase of the divided clock.
 ## Results
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
-signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit db4dcf2
-(signoff 1.6c, 2026-12-24), which passed CI in 3478 s on 8 cores. In those
+signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 83d530e
+(signoff 1.6c, 2026-12-25), which passed CI in 1429 s on 8 cores. In those
 runs the core is simulated from its extracted layout, and the tank, the trim
 bank, the detector and the buffer from their schematics with estimated wire
 loads, with the qualifier cosimulated from its RTL and the trim code at 32,
@@ -51,10 +51,10 @@ the electrical table and the trim procedure.
 | Differential tank amplitude, peak | at least 0.6 V | 0.645 V | slow_cold | extracted core |
 | Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
 | Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.064 | fast_cold | extracted core |
-| EN to first qualified CLKOUT edge | at most 300 ns | 133.6 ns | slow_cold | extracted core |
+| EN to first qualified CLKOUT edge | at most 300 ns | 130.5 ns | slow_cold | extracted core |
 | EN to first qualified edge, 8 mismatch samples | at most 300 ns | 119.6 ns | tt, sample 2 | extracted core |
-| CLKOUT duty cycle | 45 to 55% | 49.73% | slow_cold | extracted core |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.27% | tt, sample 3 | extracted core |
+| CLKOUT duty cycle | 45 to 55% | 49.74 and 50.29% | slow_cold, fast_hot | extracted core |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.28% | tt, sample 3 | extracted core |
 | Power-down current | at most 2 uA | 1.078 uA | fast_hot | extracted core |
 | Active power | at most 7 mW | 2.13 mW | tt | extracted core |
 | CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
@@ -92,15 +92,17 @@ The project adds rows of its own, which the same run measured:
 | Trim curve monotonic | 1 | 1 | every corner | extracted core, AC |
 | Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.079 | slow_cold | extracted core |
 | Bank's Q at code 32 and 1 GHz | at least 50 | 150 | slow_hot | schematic |
-| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.104% | fast_cold | extracted core |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.103% | fast_cold | extracted core |
 | Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.100% | slow_hot | extracted core |
 | Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.742 V | slow_cold | extracted core |
 | EN falls during start-up and rises again: EN to clock | at most 300 ns | 132.6 ns | slow_cold | extracted core |
 | EN falls during the count and rises again: EN to clock | at most 300 ns | 133.7 ns | slow_cold | extracted core |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
 | EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
-| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.300 V | fast_cold | extracted core |
-| VDD ramp with EN low, then EN to clock | at most 300 ns | 112.5 ns | tt | extracted core |
+| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.299 V | fast_cold | extracted core |
+| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 133.6 ns | slow_cold | extracted core |
+| Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted core |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 113.0 ns | tt | extracted core |
 | Model frequency | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
 | Core alone, tail current (signoff/core.toml) | 0.8 to 1.4 mA | 0.956 and 1.232 mA | slow_cold, fast_hot | extracted core |
 
@@ -118,11 +120,18 @@ the bank's capacitors to VSS now hold the common mode without the fixed
 ones; it stays in as a listed miss
 (doc/notes/fault-differential-tuning-missed.md).
 
-CI took 3478 s against the 30-minute aim: the bank's 60 rppd devices and its
-kit cells make every whole-macro transient about 1.5 times as long, and the
-thirteen whole-macro runs (five corners and eight mismatch samples) take
-about 9 to 12 minutes each. The first 12 minutes of that run shared the
-machine with three crossing runs. This stands in signoff/pending.
+## CI time
+
+The clean-clone CI run of 83d530e took 1429 s on 8 cores, of which the
+sign-off's spec runs took 1165 s and its fault runs 247 s. Its ngspice runs
+used 144 CPU minutes in all (trim_search 31, macro 29, oscillator 19, the stop
+bench 16, model 12), so a 2-core machine needs about 72 minutes for them when
+perfectly packed. The landing before it took 3478 s. What changed is in
+doc/notes/simulation-time.md: the whole-macro bench runs one burst, and the
+stop bench checks the later burst after a stop; the benches drive the TRIM
+pins through 1 kohm; ngspice's trtol is back at 7; the power-up bench steps at
+25 ps; and the longest project rows come first, because signoff starts the
+runs in the order of the rows.
 
 ## Excess gain
 

@@ -15,7 +15,7 @@ ckdiv   _______/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\
 READY   ____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
 CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_____________
             |<- start-up ->|<- 2 sync + 16 ckdiv cycles ->|
-            |<--------- EN to first qualified edge, 104 to 134 ns ---------->|
+            |<--------- EN to first qualified edge, 103 to 131 ns ---------->|
 ```
 
 1. EN rises. The tail mirror copies IREF 24 times into the pair, and the gate-bias divider raises VB. The mirror
@@ -66,7 +66,7 @@ At 60 uA and fast_cold the running drain-to-gate peak is already 1.454 V at code
 
 The macro has no power-on reset. EN low resets the qualifier, the clock-gate latch, the divider and the detector's
 latch, and precharges the detector's arming capacitor, so EN must be held low while VDD ramps. With EN low through a
-1 us ramp, the first qualified edge came 114 ns after EN at tt (row powerup_enable_to_clock). One run with EN high
+1 us ramp, the first qualified edge came 113 ns after EN at tt (row powerup_enable_to_clock, run of 83d530e). One run with EN high
 through the ramp qualified early, with VDD at 0.88 V and the tank at 88% of its amplitude (doc/notes/power-up-with-en-high.md).
 
 ## Electrical characteristics
@@ -75,8 +75,8 @@ Figures are the worst over the five locked corners (tt, slow_cold, slow_hot, fas
 named, with the trim code at 32, the untrimmed code. The source says which netlist made each one. "Extracted" means
 the drawn core from its layout extraction, with the tank, the trim bank, the detector and the buffer as schematics
 with estimated wire loads and the qualifier cosimulated from its RTL. Transistor figures are from the clean-clone
-sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit db4dcf2 (signoff 1.6c, 2026-12-24), unless a row
-names another run.
+sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit 83d530e (signoff 1.6c, 2026-12-25), unless a row
+or a section names another run.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
@@ -86,15 +86,15 @@ names another run.
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
 | Same, running, at code 32 and code 0 | | | 1.284 and 1.463 V (fast_cold) | at most 1.5 V (project) | extracted |
 | Common-mode loop gain, worst VB termination | | 0.052 | 0.064 (fast_cold) | at most 0.5 | extracted |
-| EN to first qualified CLKOUT edge | 104.3 ns | | 133.6 ns (slow_cold) | at most 300 ns | extracted |
-| Same, 8 mismatch samples at tt | 112.5 ns | | 119.6 ns | at most 300 ns | extracted |
-| CLKOUT duty cycle | 49.73% (slow_cold) | | 50.27% (mismatch) | 45 to 55% | extracted |
+| EN to first qualified CLKOUT edge | 103.4 ns (fast_hot) | 112.6 ns | 130.5 ns (slow_cold) | at most 300 ns | extracted |
+| Same, 8 mismatch samples at tt | 112.6 ns | | 119.6 ns | at most 300 ns | extracted |
+| CLKOUT duty cycle | 49.74% (slow_cold) | 49.99% | 50.29% (fast_hot) | 45 to 55% | extracted |
 | CLKOUT period over tank period | 4.000 | 4.000 | 4.000 | 3.99 to 4.01 | extracted |
 | Start-up to 90% amplitude | | 42.5 ns | 57.0 ns (slow_hot) | at most 60 ns at tt (stretch) | extracted |
 | Power-down current | | | 1.078 uA (fast_hot) | at most 2 uA | extracted |
 | Active power, clock running | | 2.13 mW | | at most 7 mW | extracted |
 | Phase noise at 1 MHz, every term | | -127.4 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
-| Start-up time, model against transistors | 0.7% (fast_hot) | 3.6% | 6.4% (slow_cold) | at most 15% | model and extracted |
+| Start-up time, model against transistors | 0.6% (fast_hot) | 3.6% | 6.4% (slow_cold) | at most 15% | model and extracted |
 | Core area | | 1129 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own

@@ -52,5 +52,7 @@ at its 1 mV seed, gear damped the seed faster than it grew, and READY never
 rose (3,235 time points in 3 us). Its ceiling is now 50 ps, twenty steps a
 tank period (doc/notes/powerdown-bench-slow-start.md).
 
-The sign-off's CPU time and CI's wall time after these fixes are given in the
-README (CI time), from the clean-clone CI run named there.
+With these fixes the clean-clone CI run of 83d530e took 1429 s on 8 cores,
+and its ngspice runs 144 CPU minutes in all, against 3478 s and about 300 CPU
+minutes before. The longest runs are now trim_search (31 CPU minutes over five
+corners, 7.2 at slow_cold) and the 13 whole-macro runs (29).
