@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/qualifier.sv rtl/qualifier_cosim.sv
 LOGIC := $(BUILD)/qualifier.vvp
 
-.PHONY: all deps logic tables sim check test signoff crossings iref-range plots clean
+.PHONY: all deps logic tables sim check test signoff crossings iref-range spread plots clean
 
 all: logic
 
@@ -70,21 +70,28 @@ IREF_VALUES := 40 60
 IREF_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 IREF_BENCHES := oscillator stability macro powerdown
 IREF_RUNS := $(foreach iref,$(IREF_VALUES),$(foreach corner,$(IREF_CORNERS),$(foreach bench,$(IREF_BENCHES),$(BUILD)/iref/$(iref)/$(corner)/$(bench).log)))
-IREF_DECKS := $(foreach iref,$(IREF_VALUES),$(foreach bench,$(IREF_BENCHES),$(BUILD)/iref/$(iref)/$(bench).sp))
 
 iref-range: $(IREF_RUNS)
 	$(PYTHON) design/sim_report.py iref $(BUILD)/iref doc/iref-range.md
 
-$(IREF_DECKS): $(BUILD)/iref/%.sp: FORCE
+$(IREF_RUNS): $(BUILD)/iref/%.log: deps logic layout
 	@mkdir -p $(dir $@)
-	sed 's/^xiref iref iref_source$$/xiref iref iref_source current=$(firstword $(subst /, ,$*))u/' benches/$(notdir $*).sp > $@
-	@grep -q "current=$(firstword $(subst /, ,$*))u" $@
+	-$(SIGNOFF) sim design/iref_range.toml $(notdir $*) --at iref=$(firstword $(subst /, ,$*))u --corner $(word 2,$(subst /, ,$*)) --samples 0 --out $(BUILD)/iref/$* > $@ 2>&1
 
-$(IREF_RUNS): $(BUILD)/iref/%.log: deps logic layout $(IREF_DECKS)
+# The regulated amplitude over the five corners, IREF 40, 50 and 60 uA and
+# codes 0, 32 and 63, outside CI (make -j6 spread)
+SPREAD_IREF := 40 50 60
+SPREAD_CODES := 0 32 63
+SPREAD_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+SPREAD_RUNS := $(foreach iref,$(SPREAD_IREF),$(foreach code,$(SPREAD_CODES),$(foreach corner,$(SPREAD_CORNERS),$(BUILD)/spread/$(iref)/$(code)/$(corner).log)))
+
+.PHONY: spread
+spread: $(SPREAD_RUNS)
+	$(PYTHON) design/sim_report.py spread $(BUILD)/spread doc/amplitude-spread.md
+
+$(SPREAD_RUNS): $(BUILD)/spread/%.log: deps logic layout
 	@mkdir -p $(dir $@)
-	-$(SIGNOFF) sim design/iref_range.toml $(notdir $*) -D iref=$(firstword $(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 --out $(BUILD)/iref/$* > $@ 2>&1
-
-FORCE:
+	-$(SIGNOFF) sim signoff/wakeclk.toml oscillator --at iref=$(word 1,$(subst /, ,$*))u --at trim_code=$(word 2,$(subst /, ,$*)) --corner $(word 3,$(subst /, ,$*)) --samples 0 --out $(BUILD)/spread/$* > $@ 2>&1
 
 # The datasheet's plots from the model and noise benches at tt, outside CI
 plots: deps logic layout model

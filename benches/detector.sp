@@ -32,7 +32,7 @@ xinvert_en enb en bench_supply 0 sg13g2_inv_1
 vck ck_source 0 pulse(0 {vdd} 6n 50p 50p 1.95n 4n)
 xbuffer_ck ckdiv ck_source bench_supply 0 sg13g2_buf_1
 
-xdut gp gn vb ckdiv en enb nbias det detector_supply 0 detector
+xdut gp gn vb ckdiv en enb nbias det hold target limit steer armed detector_supply 0 detector
 xload det_load det bench_supply 0 sg13g2_buf_1
 
 .control

@@ -7,7 +7,7 @@ wakeclk restart: EN falls during start-up and rises again before the tank and VB
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-xiref iref iref_source
+xiref iref iref_source current={iref}
 
 * EN falls 25 ns after it rises, with the tank still growing and det low,
 * and rises again after 20 ns, well inside the VB decay

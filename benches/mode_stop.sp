@@ -7,7 +7,7 @@ wakeclk stop: EN falls while the clock runs, the ring-down, and a burst after 10
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-xiref iref iref_source
+xiref iref iref_source current={iref}
 
 * EN: 100 ps ramps at times that the control block sets while the run is
 * paused (each source holds one edge time in volts, 1 s meaning never)

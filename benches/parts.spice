@@ -1,6 +1,8 @@
 * wakeclk bench parts
 
-* IREF source: a PMOS mirror on its own 1.2 V supply, so VDD never carries it
+* IREF source: a PMOS mirror on its own 1.2 V supply, so VDD never carries it.
+* Benches set its current from iref, which rows change with at = {iref = ...}.
+.param iref = 50u
 .subckt iref_source iref current=50u
 vsupply supply 0 1.2
 iset gate 0 {current}

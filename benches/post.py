@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import macro, modes, oscillator, powerdown  # noqa: E402
+from measure import macro, modes, oscillator, powerdown, regulation  # noqa: E402
 from measure.spice_data import DataError, bench_vectors, read_wrdata  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 from model.netlist import NetlistError, devices  # noqa: E402
@@ -92,6 +92,20 @@ def powerup_figures(vdd, data):
             ("powerup_qualify_edges", f"{final.qualify_edges}")]
 
 
+def regulation_figures(vdd, data):
+    result = regulation.measure(data, vdd)
+    print(f"note: envelope {result.before_v:.4f} V before the step, {result.final_v:.4f} V after it, "
+          f"largest deviation {result.deviation_mv:.3g} mV")
+    return [
+        ("amplitude_before_v", f"{result.before_v:.4g}"),
+        ("static_change_pct", f"{result.static_change_pct:.4g}"),
+        ("overshoot_pct", f"{result.overshoot_pct:.4g}"),
+        ("ringing_tau", f"{result.ringing_tau:.4g}"),
+        ("loop_time_constant_ns", f"{result.time_constant_ns:.4g}"),
+        ("ringing_ns", f"{result.ringing_ns:.4g}"),
+    ]
+
+
 # bench: (vectors its deck writes, figures)
 BENCHES = {
     "oscillator": (oscillator.VECTORS, oscillator_figures),
@@ -101,6 +115,7 @@ BENCHES = {
     "mode_recount": (modes.BURST_VECTORS, rerun_figures(det_at_fall=True)),
     "mode_stop": (modes.STOP_VECTORS, stop_figures),
     "powerup": (modes.BURST_VECTORS + ("supply",), powerup_figures),
+    "regulation_step": (("step", "tank"), regulation_figures),
 }
 
 

@@ -7,7 +7,7 @@ wakeclk power-down current after a burst
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-xiref iref iref_source
+xiref iref iref_source current={iref}
 
 * EN: a 100 ps ramp up at 5 ns and down when the control block sees READY
 vrise rise 0 5n

@@ -10,7 +10,7 @@ wakeclk power-up: VDD ramps with EN held low, then EN rises
 .param ramp = 1u rise = 1.02u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vload vload 0 pwl(0 0 {ramp} {vdd})
-xiref iref iref_source
+xiref iref iref_source current={iref}
 
 ven en_ramp 0 pwl(0 0 {rise} 0 {rise + 100p} {vdd})
 xen en en_ramp vload 0 sg13g2_buf_1

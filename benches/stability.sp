@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 ven en_ramp 0 {vdd}
 xen en en_ramp vload 0 sg13g2_buf_1
-xiref iref iref_source
+xiref iref iref_source current={iref}
 
 * loop broken at the gates: tank side gpt gnt, pair side gp gn, where the
 * detector and buffer inputs load it as in the macro

@@ -53,7 +53,7 @@ def steady(time, tank, after, cycles=CYCLES):
     return 1.0 / mean_period(last), float(np.mean(peaks))
 
 
-def transient(folder, name, code, conditions="", stop=STOP):
+def transient(folder, name, code, conditions="", stop=STOP, step=STEP):
     """(frequency in Hz, amplitude in V) of the whole macro at a code, kicked once its bias has settled."""
     loads, dut = ngspice.macro(EN_HIGH, code=code)
     body = loads + f"""
@@ -62,7 +62,7 @@ ikick_dm {dut}.dn {dut}.dp pulse(0 1m {KICK_TIME} 10p 10p 40p)
 set wr_singlescale
 set wr_vecnames
 save v({dut}.dp) v({dut}.dn)
-tran {STEP} {stop} 0 {STEP}
+tran {step} {stop} 0 {step}
 let tank = v({dut}.dp) - v({dut}.dn)
 wrdata {name}.dat tank
 rusage time

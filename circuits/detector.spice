@@ -1,6 +1,6 @@
 * wakeclk amplitude detector
 
-.subckt detector gp gn vb ckdiv en enb nbias det vdd vss
+.subckt detector gp gn vb ckdiv en enb nbias det hold target limit steer armed vdd vss
 
 * mirror gate filter
 * The shared mirror gate carries about 20 mV peak to peak at twice the tank
@@ -26,18 +26,40 @@ xmrw replica en replica_sink vss sg13_lv_nmos w=1u l=0.13u ; same as xmbs
 xmrm1 replica_sink nbias_f vss vss sg13_lv_nmos w=0.4u l=0.5u ; 5 uA unit
 xmrm2 replica_sink nbias_f vss vss sg13_lv_nmos w=0.4u l=0.5u ; 5 uA unit
 
-* threshold offset
-* The reference sits one sixth of the replica's VGS above the replica, because the
+* threshold and regulation taps
+* The taps sit at fixed shares of the replica's VGS above the replica, because the
 * hold node's rise for a given gate peak tracks that VGS over process and
-* temperature, while a fixed IR step from a mirrored current does not. The divider
-* draws about 1.8 uA from VB at tt.
+* temperature, while a fixed IR step from a mirrored current does not. The
+* detector's reference is at 4/24, about 0.15 V of gate peak a side. The
+* regulator's target is at 17/24, about 0.85 V of differential tank amplitude,
+* and its limit at 19/24, about 0.1 V of amplitude higher. The tap at 12/24
+* is the regulator's steering reference. The divider draws
+* about 1.8 uA from VB at tt.
 xmdw divider_top enb vb vdd sg13_lv_pmos w=1u l=0.13u ; opens the divider in power-down
-xrdh1 divider_top divider1 vss rppd w=0.5u l=63u b=0 ; 32 k units, so the ratio holds at the resistor corners
-xrdh2 divider1 divider2 vss rppd w=0.5u l=63u b=0 ; same as xrdh1
-xrdh3 divider2 divider3 vss rppd w=0.5u l=63u b=0 ; same as xrdh1
-xrdh4 divider3 divider4 vss rppd w=0.5u l=63u b=0 ; same as xrdh1
-xrdh5 divider4 reference vss rppd w=0.5u l=63u b=0 ; same as xrdh1
-xrdl reference replica vss rppd w=0.5u l=63u b=0 ; tap at 1/6, about 58 mV at tt
+xrd24 divider_top divider23 vss rppd w=0.5u l=15.75u b=0 ; 8.2 k units, so every ratio holds at the resistor corners
+xrd23 divider23 divider22 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd22 divider22 divider21 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd21 divider21 divider20 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd20 divider20 limit vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd19 limit divider18 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd18 divider18 target vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd17 target divider16 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd16 divider16 divider15 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd15 divider15 divider14 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd14 divider14 divider13 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd13 divider13 steer vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd12 steer divider11 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd11 divider11 divider10 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd10 divider10 divider9 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd9 divider9 divider8 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd8 divider8 divider7 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd7 divider7 divider6 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd6 divider6 divider5 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd5 divider5 reference vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd4 reference divider3 vss rppd w=0.5u l=15.75u b=0 ; the detector's reference at 4/24
+xrd3 divider3 divider2 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd2 divider2 divider1 vss rppd w=0.5u l=15.75u b=0 ; unit
+xrd1 divider1 replica vss rppd w=0.5u l=15.75u b=0 ; unit
 xcref reference vss cap_cmim w=10u l=10u ; 150 fF against the kickback of the wide input pair, about 4 ns with the divider
 
 * power-down clamps
@@ -77,6 +99,9 @@ xlatch_b det_b en det vdd vss sg13g2_nand2_1
 * wire estimates, plain capacitors
 cwire_hold hold vss 5f
 cwire_reference reference vss 5f
+cwire_target target vss 3f
+cwire_limit limit vss 3f
+cwire_steer steer vss 3f
 cwire_clock clock_b vss 3f
 cwire_armed armed vss 2f
 cwire_out_hold out_hold vss 1f

@@ -16,18 +16,24 @@
 
 * Drive of one bit: kit cells at the pin give the switches clean rail levels,
 * and the divider that holds the off nodes at VDD/2 runs only while the bit is
-* off and EN is high.
-.subckt trim_drive code en tb mid vdd vss ld=320u
+* off and EN is high. pg passes the bank's precharge pulse while the bit is off.
+.subckt trim_drive code en pre pre_b half tb mid pg vdd vss ld=320u
 xpin tb_n code vdd vss sg13g2_inv_1      $ the pin sees one kit inverter's input
 xbuf tb tb_n vdd vss sg13g2_inv_1        $ switch gate, rail to rail
 xhold high en tb_n vdd vss sg13g2_and2_1  $ divider on only when EN is high and the bit off
 xrtop high mid vss rppd w=0.5u l={ld}    $ 640 squares, about 0.17 Mohm: 3.6 uA a divider at 1.2 V
 xrbot mid vss vss rppd w=0.5u l={ld}     $ equal halves put mid at VDD/2
+
+* precharge gate
+xpgp pg tb pre vdd sg13_lv_pmos w=0.5u l=0.13u   $ passes pre while the bit is off
+xpgo pg tb vss vss sg13_lv_nmos w=0.5u l=0.13u   $ bit on: its nodes sit at VSS already
+xpgl pg pre_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ the PMOS alone would leave pg a threshold above VSS
+xpmid mid pg half vss sg13_lv_nmos w=1u l=0.13u  $ mid's divider alone takes some 9 ns
 .ends trim_drive
 
 * One section on a resonator pair p/n. A bit's drain and gate sections are
 * the same cell with the same sizes.
-.subckt trim_section p n tb mid vss cv=10u cp=10u sv=1u svng=1 sp=1u spng=1 lb=435u
+.subckt trim_section p n tb mid pg half vss cv=10u cp=10u sv=1u svng=1 sp=1u spng=1 lb=435u
 * capacitors to VSS, one a node
 xcvp p vp cap_cmim w={cv} l={cv}
 xcvn n vn cap_cmim w={cv} l={cv}
@@ -44,6 +50,12 @@ xrvp vp mid vss rppd w=0.5u l={lb}
 xrvn vn mid vss rppd w=0.5u l={lb}
 xrap ap mid vss rppd w=0.5u l={lb}
 xran an mid vss rppd w=0.5u l={lb}
+* precharge switches: about 1 kohm at the end of the charge at slow_cold, and
+* a few fF on nodes of some 0.1 to 0.6 pF
+xpvp vp pg half vss sg13_lv_nmos w=2u l=0.13u
+xpvn vn pg half vss sg13_lv_nmos w=2u l=0.13u
+xpap ap pg half vss sg13_lv_nmos w=2u l=0.13u
+xpan an pg half vss sg13_lv_nmos w=2u l=0.13u
 .ends trim_section
 
 * The bank. Capacitor sides grow by about sqrt(2) a bit, so the areas are
@@ -57,25 +69,48 @@ xran an mid vss rppd w=0.5u l={lb}
 * fingers; the MSB section's Q is about 170 at ss, 1.08 V, 85 C against the 50
 * that the plan asks (design review, T2).
 .subckt trim dp dn gp gn trim5 trim4 trim3 trim2 trim1 trim0 en vdd vss
-xdrive0 trim0 en tb0 mid0 vdd vss trim_drive ld=320u
-xd0 dp dn tb0 mid0 vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
-xg0 gp gn tb0 mid0 vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
-xdrive1 trim1 en tb1 mid1 vdd vss trim_drive ld=320u
-xd1 dp dn tb1 mid1 vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
-xg1 gp gn tb1 mid1 vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
-xdrive2 trim2 en tb2 mid2 vdd vss trim_drive ld=320u
-xd2 dp dn tb2 mid2 vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
-xg2 gp gn tb2 mid2 vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
-xdrive3 trim3 en tb3 mid3 vdd vss trim_drive ld=320u
-xd3 dp dn tb3 mid3 vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
-xg3 gp gn tb3 mid3 vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
+
+* Precharge. EN low grounds every divider, so after EN rises the off nodes
+* would charge to VDD/2 through their 0.23 Mohm bias resistors for some
+* hundreds of ns, and the frequency after READY would sit about 0.1% below its
+* settled value. For about 15 ns after EN rises a stiff half-supply source
+* charges them, and the dividers then hold them.
+xrdelay en delayed vss rppd w=0.5u l=190u      $ 380 squares, about 0.1 Mohm
+xcdelay delayed vss cap_cmim w=12u l=12u       $ about 0.22 pF: 22 ns, so pre lasts about 15 ns
+xlatep late_b delayed vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xlaten late_b delayed vss vss sg13_lv_nmos w=0.5u l=0.13u
+xprep1 pre_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xprep2 pre_b late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpren1 pre_b en stack vss sg13_lv_nmos w=0.5u l=0.13u
+xpren2 stack late_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xprep pre pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpren pre pre_b vss vss sg13_lv_nmos w=1u l=0.13u
+* half supply while pre: the rppd sets the ratio, the switches add little
+xhalfp half_top pre_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xhalfrt half_top half vss rppd w=2u l=4u       $ 2 squares, about 0.53 kohm
+xhalfrb half half_bottom vss rppd w=2u l=4u
+xhalfn half_bottom pre vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xhalfo half pre_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ otherwise half floats and leaks below VSS, and every precharge switch with it
+
+xdrive0 trim0 en pre pre_b half tb0 mid0 pg0 vdd vss trim_drive ld=320u
+xd0 dp dn tb0 mid0 pg0 half vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
+xg0 gp gn tb0 mid0 pg0 half vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
+xdrive1 trim1 en pre pre_b half tb1 mid1 pg1 vdd vss trim_drive ld=320u
+xd1 dp dn tb1 mid1 pg1 half vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
+xg1 gp gn tb1 mid1 pg1 half vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
+xdrive2 trim2 en pre pre_b half tb2 mid2 pg2 vdd vss trim_drive ld=320u
+xd2 dp dn tb2 mid2 pg2 half vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
+xg2 gp gn tb2 mid2 pg2 half vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
+xdrive3 trim3 en pre pre_b half tb3 mid3 pg3 vdd vss trim_drive ld=320u
+xd3 dp dn tb3 mid3 pg3 half vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
+xg3 gp gn tb3 mid3 pg3 half vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
 * the two upper bits' mid nodes charge the largest off capacitance through
 * their bias resistors when EN rises: a stiffer divider, at twice and four
 * times the current
-xdrive4 trim4 en tb4 mid4 vdd vss trim_drive ld=160u
-xd4 dp dn tb4 mid4 vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
-xg4 gp gn tb4 mid4 vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
-xdrive5 trim5 en tb5 mid5 vdd vss trim_drive ld=80u
-xd5 dp dn tb5 mid5 vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
-xg5 gp gn tb5 mid5 vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
+xdrive4 trim4 en pre pre_b half tb4 mid4 pg4 vdd vss trim_drive ld=160u
+xd4 dp dn tb4 mid4 pg4 half vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
+xg4 gp gn tb4 mid4 pg4 half vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
+xdrive5 trim5 en pre pre_b half tb5 mid5 pg5 vdd vss trim_drive ld=80u
+xd5 dp dn tb5 mid5 pg5 half vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
+xg5 gp gn tb5 mid5 pg5 half vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
 .ends trim

@@ -1,6 +1,6 @@
 * wakeclk top level
 
-* The leaf blocks core, tank, trim, detector and buffer are the library's
+* The leaf blocks core, tank, trim, detector, regulator and buffer are the library's
 * cells, one file each in circuits/, and the sign-off tool supplies them to
 * every deck. The qualifier runs in Icarus through d_cosim. The bench supplies
 * its model line (qualifier_logic) because it holds the path of the compiled
@@ -20,10 +20,11 @@ xenb enb en vdd vss sg13g2_inv_1
 xen eni enb vdd vss sg13g2_inv_2
 
 * analog blocks
-xcore dp dn gp gn vb nbias iref eni enb vdd vss core
+xcore dp dn gp gn vb nbias nreg iref eni enb vdd vss core
 xtank dp dn gpt gnt vdd vb vss tank
 xtrim dp dn gpt gnt trim5 trim4 trim3 trim2 trim1 trim0 eni vdd vss trim
-xdetector gp gn vb ckdiv eni enb nbias det vdd vss detector
+xdetector gp gn vb ckdiv eni enb nbias det hold target limit steer armed vdd vss detector
+xregulator hold target limit steer vb armed nbias nreg vdd vss regulator
 xbuffer gp gn ckdiv clk_en eni enb nbias clkout vdd vss buffer
 
 * qualifier with 20 ps bridges at VDD/2
@@ -42,6 +43,12 @@ cwgp gp vss 15f
 cwgn gn vss 15f
 cwvb vb vss 10f
 cwnbias nbias vss 20f
+cwnreg nreg vss 20f
+cwhold hold vss 10f
+cwtarget target vss 5f
+cwlimit limit vss 5f
+cwsteer steer vss 5f
+cwarmed armed vss 5f
 cweni eni vss 10f
 cwenb enb vss 10f
 cwckdiv ckdiv vss 10f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write a record of `signoff sim` runs made outside CI (make crossings, make iref-range) into doc/."""
+"""Write a record of `signoff sim` runs made outside CI (make crossings, make iref-range, make spread) into doc/."""
 
 import datetime
 import re
@@ -27,7 +27,7 @@ SETS = {
     "iref": {
         "title": "IREF range",
         "command": "make -j6 iref-range",
-        "config": "design/iref_range.toml -D iref=N",
+        "config": "design/iref_range.toml --at iref=Nu",
         "intro": "The benches of the binding rows run at every locked corner with the bench's IREF source set to 40 uA and to 60 uA instead of 50 uA.",
         "groups": {
             "40/tt": "IREF 40 uA, tt", "40/slow_cold": "IREF 40 uA, slow_cold", "40/slow_hot": "IREF 40 uA, slow_hot",
@@ -43,11 +43,14 @@ def section(path, bench):
     if not path.exists():
         return ["No log: the run did not happen."]
     text = [line.rstrip() for line in path.read_text().splitlines() if line.strip()]
-    figures = [line for line in text if re.match(rf"{bench} \S+: ", line)]
-    rows = [re.sub(r" at \S+$", "", line) for line in text if line.startswith("row ")]
+    figures = [line for line in text if re.match(rf"{bench} {WHERE}: ", line)]
+    rows = [re.sub(rf" at {WHERE}$", "", line) for line in text if line.startswith("row ")]
     others = [line for line in text if line not in figures and not line.startswith("row ") and not line.startswith("Not a sign-off")]
     return ["```"] + (figures or ["(no figures printed)"]) + (rows or ["(no row printed)"]) + others + ["```"]
 
+
+# a run's corner and any --at settings, as signoff sim prints them
+WHERE = r"\S+(?: \S+=\S+)*"
 
 SOURCES = ("circuits", "benches", "measure", "layout", "signoff", "design", "rtl", "model")
 
@@ -67,8 +70,64 @@ def sources():
     return f"from the sources of commit {commit}, unchanged when the report was written"
 
 
+SPREAD_IREF = ("40", "50", "60")
+SPREAD_CODES = ("0", "32", "63")
+SPREAD_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+SPREAD_FIGURES = ("tank_amplitude_v", "vdg_peak_v")
+
+
+def oscillator_figures(folder):
+    """The oscillator's figures of one run, from its post's log, or the reason there are none."""
+    posts = sorted(folder.glob("spec/oscillator/*/post.log"))
+    if len(posts) != 1:
+        return None, f"{len(posts)} oscillator post logs in {folder}, one expected"
+    figures = {}
+    for line in posts[0].read_text().splitlines():
+        match = re.match(r"(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures, "no figures printed"
+
+
+def spread(logs, out):
+    lines = [
+        "# Amplitude spread",
+        "",
+        "This file is written by design/sim_report.py from the logs of `make -j6 spread`,",
+        "which runs `signoff sim signoff/wakeclk.toml oscillator --corner CORNER --samples 0",
+        "--at iref=Nu --at trim_code=CODE` at every locked corner, IREF 40, 50 and 60 uA and",
+        "trim codes 0, 32 and 63. Each cell gives the differential tank amplitude over the",
+        "steady window and the pair's drain-to-gate peak over the whole run, start-up",
+        "included, in volts, as the oscillator bench printed them. The core is simulated",
+        "from its extracted layout and the other blocks from their schematics.",
+        "",
+        f"Written on {datetime.date.today().isoformat()}, {sources()}.",
+        "",
+        "| Corner | IREF | Code 0 | Code 32 | Code 63 |",
+        "|---|---|---|---|---|",
+    ]
+    missing = []
+    for corner in SPREAD_CORNERS:
+        for iref in SPREAD_IREF:
+            cells = []
+            for code in SPREAD_CODES:
+                figures, why = oscillator_figures(logs / iref / code / corner)
+                if figures is None or any(name not in figures for name in SPREAD_FIGURES):
+                    cells.append("no value")
+                    missing.append(f"{corner}, {iref} uA, code {code}: {why if figures is None else 'a figure is missing'}")
+                    continue
+                cells.append(" / ".join(figures[name] for name in SPREAD_FIGURES))
+            lines.append(f"| {corner} | {iref} uA | " + " | ".join(cells) + " |")
+    if missing:
+        lines += ["", "Runs that gave no value:", ""] + [f"- {item}" for item in missing]
+    out.write_text("\n".join(lines).rstrip() + "\n")
+
+
 def main():
     name, logs, out = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    if name == "spread":
+        spread(logs, out)
+        return
     spec = SETS[name]
     lines = [
         f"# {spec['title']}",

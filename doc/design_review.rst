@@ -9,9 +9,10 @@ reading of the plan added S1. A review of the first landing, made from its
 netlists and the waveforms of a clean-clone sign-off run, added F1 to F5. A
 review of the frequency-trim plan added T1 to T5, and a review of the drawn
 core, the model and the logic added G1 to G7; both came in with the trim.
-A review of the trim landing added H1 to H6, of which H1, the time that CI
-takes, is closed here and the rest come with the amplitude regulation and the
-drawn trim bank.
+A review of the trim landing added H1 to H6: H1, the time that CI takes,
+closed with the trim, H2, H3 and H5 close with the amplitude regulation, and
+H4 and H6 come with the drawn trim bank. A review of the amplitude regulation
+plan added A1 to A5, which came in with the regulation.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +313,41 @@ drawn trim bank.
        and its effect on the figures are in doc/notes/simulation-time.md.
      - The CI time and the sign-off's CPU time of the clean-clone CI run
        named in the README (CI time).
+   * - H3
+     - The power-down bench gave no value at slow_cold even at 50 uA: under
+       its 1 ns step ceiling gear integration damped the 1 mV seed faster
+       than the tank grew, and READY never rose.
+     - medium
+     - The deck's step ceiling is 50 ps through the whole run
+       (doc/notes/powerdown-bench-slow-start.md).
+     - The bench gave a value at all five corners (0.072 uA at tt, 0.0063
+       at slow_cold, 0.019 at slow_hot, 0.30 at fast_cold, 1.145 at fast_hot,
+       `signoff sim signoff/wakeclk.toml powerdown` at each, with the trim
+       precharge in); the row stays at fast_hot.
+   * - H4
+     - The bank's eighteen drive cells leak about 0.7 uA at fast_hot with
+       EN low.
+     - medium
+     - Later work: fewer cells, long-channel devices or a drive whose supply
+       is cut with EN low.
+     - powerdown_current at fast_hot; not built yet.
+   * - H5
+     - EN low grounds the bank's dividers, so after every EN rise the off
+       nodes charged to VDD/2 through 0.23 Mohm, and the frequency over the
+       200 ns after READY ran 0.058% (tt, code 30) and 0.081% (slow_cold,
+       code 14) below the settled bank's, with off nodes down to -0.12 V.
+     - low
+     - A precharge of about 15 ns after EN rises drives every off node and
+       divider mid node from a stiff half supply
+       (doc/notes/trim-wake-precharge.md).
+     - Rows trim_wake_frequency (within 0.02%) and trim_wake_off_nodes (at
+       least -0.05 V) at slow_cold, code 14, from the trim_wake bench.
+   * - H6
+     - The tank's drain impedance at slow stays 2.7% under its 500 ohm, with
+       the off-node bias in rppd, whose capacitance to the substrate adds
+       loss.
+     - low
+     - Later work: the off-node bias in rhigh, and the bank's loss by part.
+     - tank_drain_impedance at slow_cold and slow_hot, still in
+       signoff/pending.
+

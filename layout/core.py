@@ -69,10 +69,18 @@ M1_MA_PER_UM = 1.0
 MX_MA_PER_UM = 2.0
 VIA_MA = 0.4
 
-# At full swing one side of the pair carries the whole tail current
-TAIL_MA = 1.2
+# Tail mirror: units of two fingers each, in a fixed and a regulated part
+FIXED_UNITS = 17
+REGULATED_UNITS = 17
+TAIL_FINGER_W = 2.0
+
+# Wiring is sized for every unit at the top of the IREF range (60 uA), and at
+# full swing one side of the pair carries the whole tail current. The supply
+# adds both references and the divider.
+UNIT_MA = 0.060
+TAIL_MA = (FIXED_UNITS + REGULATED_UNITS) * UNIT_MA
 SIDE_PEAK_MA = TAIL_MA
-SUPPLY_MA = 1.4
+SUPPLY_MA = TAIL_MA + 0.3
 
 
 def space(width, layer):
@@ -222,13 +230,13 @@ class Row:
     def finger(self, centre, y0, y1):
         box(GATPOLY, centre - self.length / 2, y0, centre + self.length / 2, y1)
 
-    def strap(self, island, gates=None):
+    def strap(self, island, gates=None, yc=None):
         """Poly strap below an island's gates, contacted along a Metal1 strap.
 
         Returns the y of the Metal1 strap's centre.
         """
         gates = gates if gates is not None else self.gates[island]
-        yc = self.y0 + 0.02 - M1_SPACE - STRAP_METAL / 2
+        yc = yc if yc is not None else self.y0 + 0.02 - M1_SPACE - STRAP_METAL / 2
         half_poly = CONT_SIZE / 2 + CONT_ENCLOSURE
         x0 = gates[0][0] - half_poly
         x1 = gates[-1][0] + half_poly
@@ -256,6 +264,10 @@ class Row:
         start, end = self.spans[island]
         return (start + end) / 2
 
+    def strip_x(self, net):
+        return [centre for strips in self.strips for centre, strip_net in strips
+                if strip_net == net]
+
 
 def alternate(first, second, gates):
     return [first if i % 2 == 0 else second for i in range(gates + 1)]
@@ -263,6 +275,38 @@ def alternate(first, second, gates):
 
 def island_width(gates, length):
     return 2 * END_STRIP + (gates - 1) * STRIP + gates * length
+
+
+def spread(first, second, first_count, second_count):
+    """A sequence with each net spread evenly along it."""
+    total = first_count + second_count
+    return [first if (i + 1) * first_count // total > i * first_count // total else second
+            for i in range(total)]
+
+
+def chain(fingers):
+    """Fingers (gate, (net, net)) into islands, sharing a strip where the nets allow."""
+    islands = []
+    for gate, (one, other) in fingers:
+        if islands and islands[-1][0][-1] in (one, other):
+            strips, gates = islands[-1]
+            strips.append(other if strips[-1] == one else one)
+            gates.append(gate)
+        else:
+            islands.append(([one, other], [gate]))
+    return islands
+
+
+def abut(islands):
+    """Join neighbouring islands whose facing strips are the same net."""
+    joined = [islands[0]]
+    for strips, gates in islands[1:]:
+        last_strips, last_gates = joined[-1]
+        if last_strips[-1] == strips[0]:
+            joined[-1] = (last_strips + strips[1:], last_gates + gates)
+        else:
+            joined.append((strips, gates))
+    return joined
 
 
 # Substrate ties: a ptap strip under a wide Metal1 rail
@@ -300,7 +344,6 @@ TAIL_L = 0.5
 SWITCH_L = 0.13
 HALF = 11  # fingers in each half of a pair device
 DUMMIES = 2
-MIRROR_UNITS = 12  # two-finger tail units each side of the reference
 TRACK = 0.60
 TRACK_INSET = 0.15
 
@@ -310,8 +353,6 @@ assert ISLAND_GAP >= ACT_SPACE
 
 pair_width = (2 * island_width(DUMMIES, PAIR_L) + 2 * island_width(HALF, PAIR_L)
               + island_width(2 * HALF, PAIR_L) + 4 * ISLAND_GAP)
-tail_gates = 1 + 4 * MIRROR_UNITS + 2 + 1
-tail_width = island_width(tail_gates, TAIL_L)
 Y_PAIR = 0.0
 
 # Row: pair, common-centroid A B B A of half devices, with dummies
@@ -357,26 +398,52 @@ for island in (0, 4):
     start, end = pair.spans[island]
     metal(1, start, pair_rail_y, end, pair.y1 - 0.02)
 
-# Row: tail mirror, the reference at the centre
+# Row: tail mirror. Each side of the axis holds half the fingers of each part,
+# spread evenly from the dummy inwards and mirrored on the other side, with
+# the references xref and xregref side by side at the centre.
+
+half = spread("nbias", "nreg", FIXED_UNITS, REGULATED_UNITS)
+left = chain([("vss", ("vss", "vss"))] + [(net, ("vss", "tail")) for net in half])
+right = [(strips[::-1], gates[::-1]) for strips, gates in reversed(left)]
+references = (["vss", "nbias", "vss", "nreg", "vss"], ["nbias", "nbias", "nreg", "nreg"])
+tail_islands = abut(left + [references] + right)
+tail_width = (sum(island_width(len(gates), TAIL_L) for _, gates in tail_islands)
+              + (len(tail_islands) - 1) * ISLAND_GAP)
 
 # The rail above keeps its Metal1 space to the drain strips and its pSD space
 # to the gates, and clears the dummies' gate contacts.
-Y_TAIL = snap(pair_rail_y - RAIL / 2 - space(RAIL, 1) - FINGER_W - 0.03)
-assert pair_rail_y - TAP_ACTIV / 2 - TAP_PSD_ENCLOSURE >= Y_TAIL + FINGER_W + PSD_GATE_SPACE
-strips = ["vss", "vss"] + ["tail", "vss"] * MIRROR_UNITS + ["nbias", "vss"] \
-    + ["tail", "vss"] * MIRROR_UNITS + ["vss"]
-gates = ["vss"] + ["nbias"] * (tail_gates - 2) + ["vss"]
-mirror = Row(-tail_width / 2, Y_TAIL, FINGER_W, TAIL_L, [(strips, gates)], ISLAND_GAP)
+Y_TAIL = snap(pair_rail_y - RAIL / 2 - space(RAIL, 1) - TAIL_FINGER_W - 0.03)
+assert pair_rail_y - TAP_ACTIV / 2 - TAP_PSD_ENCLOSURE >= Y_TAIL + TAIL_FINGER_W + PSD_GATE_SPACE
+mirror = Row(-tail_width / 2, Y_TAIL, TAIL_FINGER_W, TAIL_L, tail_islands, ISLAND_GAP)
 
 mirror_tail_y = mirror.y1 - TRACK_INSET - TRACK / 2
-metal(2, mirror.spans[0][0], mirror_tail_y - tail_track / 2, mirror.spans[0][1],
+metal(2, mirror.spans[0][0], mirror_tail_y - tail_track / 2, mirror.spans[-1][1],
       mirror_tail_y + tail_track / 2)
 mirror.via_strips("tail", mirror_tail_y)
 
-# mirror gates on one nbias strap below; the dummies tie to vss above
-mirror_gates = mirror.gates[0]
-nbias_y = mirror.strap(0, gates=mirror_gates[1:-1])
-mirror.strip_metal("nbias", nbias_y, mirror.y0 + 0.1)
+# mirror gates: the dummies tie to vss above, every other gate is contacted
+# below, on the nbias track or one track lower on nreg
+mirror_gates = [gate for gates in mirror.gates for gate in gates]
+reference_gates = mirror_gates[len(half) + 1:len(half) + 5]
+part_gates = [gate for gate in mirror_gates[1:-1] if gate not in reference_gates]
+nbias_y = mirror.y0 + 0.02 - M1_SPACE - VIA_PAD / 2
+nreg_y = nbias_y - VIA_PAD - MX_SPACE
+for centre, net in part_gates:
+    mirror.finger(centre, nbias_y - CONT_SIZE / 2 - CONT_ENCLOSURE, mirror.y0)
+    cut(CONT, centre, nbias_y, CONT_SIZE)
+    y = nreg_y if net == "nreg" else nbias_y
+    metal(1, centre - STRAP_METAL / 2, y, centre + STRAP_METAL / 2, nbias_y + STRAP_METAL / 2)
+    vias(1, centre, y)
+
+# references: each pair of fingers on its own strap, with its drain strip
+# brought down onto it
+for gates, net in ((reference_gates[:2], "nbias"), (reference_gates[2:], "nreg")):
+    mirror.strap(0, gates=gates, yc=nbias_y)
+    y = nreg_y if net == "nreg" else nbias_y
+    mirror.strip_metal(net, y, mirror.y0 + 0.1)
+    (drain_x,) = mirror.strip_x(net)
+    vias(1, drain_x, y)
+
 mirror.strip_metal("vss", mirror.y0 + 0.02, pair_rail_y)
 for centre, _ in (mirror_gates[0], mirror_gates[-1]):
     yc = mirror.y1 + POLY_CONT_ACT_SPACE + 0.02 + CONT_SIZE / 2
@@ -413,9 +480,10 @@ DIVIDER = [("vss", "vss"), ("vtop", "nt1"), ("vb", "nt1"), ("vb", "nb1"), ("nb2"
            ("nb2", "nb3"), ("nb4", "nb3"), ("nb4", "nb5"), ("nb6", "nb5"), ("nb6", "vss"),
            ("vss", "vss")]
 
-band_rail_y = nbias_y - STRAP_METAL / 2 - space(RAIL, 1) - RAIL / 2
-Y_RES = snap(band_rail_y - TAP_ACTIV / 2 - TAP_PSD_ENCLOSURE - EXT_PSD_SPACE - RES_IMPLANT
-             - RES_L - 0.05)
+band_rail_y = nreg_y - VIA_PAD / 2 - space(RAIL, 1) - RAIL / 2
+Y_RES = snap(min(band_rail_y - TAP_ACTIV / 2 - TAP_PSD_ENCLOSURE - EXT_PSD_SPACE - RES_IMPLANT
+                 - RES_L - 0.05,
+                 band_rail_y - RAIL / 2 - space(RAIL, 1) - RES_HEAD_METAL[1] - RES_L))
 Y_SWITCH = Y_RES + 1.0
 CLAMP_W = 1.0
 SWITCH_GAP = 0.60
@@ -423,12 +491,16 @@ WELL_GAP = 1.00
 TAP_W = 0.50
 
 divider_width = len(DIVIDER) * RES_W + (len(DIVIDER) - 1) * RES_GAP
-band_width = (island_width(1, SWITCH_L) + SWITCH_GAP + island_width(2, SWITCH_L) + WELL_GAP
+band_width = (island_width(2, SWITCH_L) + SWITCH_GAP + island_width(2, SWITCH_L) + WELL_GAP
               + 2 * island_width(4, SWITCH_L)
               + 2 * SWITCH_GAP + TAP_W + NWELL_TAP_ENCLOSURE + WELL_GAP + RES_SALBLOCK
               + divider_width)
 x = -band_width / 2
-clamp = Row(x, Y_SWITCH, CLAMP_W, SWITCH_L, [(["nbias", "vss"], ["enb"])], ISLAND_GAP)
+clamp = Row(x, Y_SWITCH, CLAMP_W, SWITCH_L, [(["nreg", "vss", "nbias"], ["enb", "enb"])],
+            ISLAND_GAP)
+(nreg_x,) = clamp.strip_x("nreg")
+(nbias_x,) = clamp.strip_x("nbias")
+nreg_riser_x = nreg_x - 2.0
 x = clamp.x1 + SWITCH_GAP
 nswitch = Row(x, Y_SWITCH, FINGER_W, SWITCH_L, [(["iref", "nbias", "iref"], ["en", "en"])],
               ISLAND_GAP)
@@ -473,17 +545,21 @@ for i in range(len(DIVIDER) - 1):
 # switch tracks over the fingers
 BAND_TRACK = VIA_PAD
 band_tracks = {"iref": Y_SWITCH + 0.34, "nbias": Y_SWITCH + 1.0, "vtop": Y_SWITCH + 1.0,
-               "vdd": Y_SWITCH + 1.66}
+               "vdd": Y_SWITCH + 1.66, "nreg": Y_SWITCH + 0.34}
 clamp.strip_metal("nbias", Y_SWITCH + 0.02, band_tracks["nbias"] + VIA_PAD / 2)
 clamp.via_strips("nbias", band_tracks["nbias"])
 clamp.strip_metal("vss", Y_SWITCH + 0.02, band_rail_y)
+y = band_tracks["nreg"]
+vias(1, nreg_x, y, below=False)
+metal(2, nreg_riser_x - BAND_TRACK / 2, y - BAND_TRACK / 2, nreg_x + BAND_TRACK / 2,
+      y + BAND_TRACK / 2)
 for row in (nswitch, pswitch):
     for net in ("iref", "nbias", "vdd", "vtop"):
         row.via_strips(net, band_tracks[net])
 y = band_tracks["iref"]
 metal(2, nswitch.spans[0][0], y - BAND_TRACK / 2, pswitch.spans[0][1], y + BAND_TRACK / 2)
 y = band_tracks["nbias"]
-metal(2, clamp.spans[0][0], y - BAND_TRACK / 2, pswitch.spans[0][1], y + BAND_TRACK / 2)
+metal(2, nbias_x - BAND_TRACK / 2, y - BAND_TRACK / 2, pswitch.spans[0][1], y + BAND_TRACK / 2)
 vtop_x = res_x[1] + RES_W / 2
 metal(2, pswitch.spans[1][0], y - BAND_TRACK / 2, vtop_x + BAND_TRACK / 2, y + BAND_TRACK / 2)
 metal(2, vtop_x - BAND_TRACK / 2, head_y[True], vtop_x + BAND_TRACK / 2, y)
@@ -505,6 +581,12 @@ for row, island in ((clamp, 0), (pswitch, 0), (pswitch, 1)):
     metal(1, xc - SD_METAL / 2, enb_y - VIA_PAD / 2, xc + SD_METAL / 2, switch_strap_y)
     vias(1, xc, enb_y)
 
+# mirror gate tracks, out over the clamp's risers
+track_x0 = min(mirror.spans[0][0], nreg_riser_x - VIA_PAD / 2)
+track_x1 = mirror.spans[-1][1]
+for y in (nbias_y, nreg_y):
+    metal(2, track_x0, y - VIA_PAD / 2, track_x1, y + VIA_PAD / 2)
+
 # divider ends: vb out to the right, dummies and the bottom unit to vss
 vb_x = max(pair_width / 2, res_x1 + RES_SALBLOCK) + 1.0
 vb_join = (res_x[2] + res_x[3] + RES_W) / 2
@@ -512,6 +594,7 @@ vias(1, vb_join, head_y[True])
 metal(2, vb_join, head_y[True] - BAND_TRACK / 2, vb_x, head_y[True] + BAND_TRACK / 2)
 bottom_rail_y = snap(min(Y_RES - RES_IMPLANT - EXT_PSD_SPACE - TAP_PSD_ENCLOSURE
                          - TAP_ACTIV / 2,
+                         Y_RES - RES_HEAD_METAL[1] - space(RAIL, 1) - RAIL / 2,
                          enb_y - VIA_PAD / 2 - space(RAIL, 1) - RAIL / 2))
 for i in (0, len(DIVIDER) - 1):
     metal(1, res_x[i] + 0.02, bottom_rail_y, res_x[i] + RES_W - 0.02, band_rail_y)
@@ -538,27 +621,40 @@ SIGNAL_M3 = 0.5
 dp_bus_y = top_rail_y + RAIL / 2 + 1.0
 stack_y = dp_bus_y + DRAIN_M3 / 2 + space(DRAIN_M3, 4) + VIA_PAD
 Y_TOP = snap(stack_y + 3.0)
-risers = {  # net: (x, start y, Metal3 width)
-    "gp": (PAD_X["gp"], gp_y, SIGNAL_M3),
-    "dn": (PAD_X["dn"], pair_drain_y, DRAIN_M3),
-    "gn": (min(gn_taps, key=lambda x: abs(x - PAD_X["gn"])), gn_y, SIGNAL_M3),
-    "vb": (vb_x, head_y[True], SIGNAL_M3),
+risers = {  # net: (x, start y)
+    "gp": (PAD_X["gp"], gp_y),
+    "gn": (min(gn_taps, key=lambda x: abs(x - PAD_X["gn"])), gn_y),
+    "vb": (vb_x, head_y[True]),
 }
-for net, (xc, y0, width) in risers.items():
-    count = cuts(SIDE_PEAK_MA) if net == "dn" else 1
-    vias(2, xc, y0, count)
-    metal(3, xc - width / 2, y0 - VIA_PAD / 2, xc + width / 2, stack_y + VIA_PAD / 2)
-    stack(xc, stack_y, 3, 5, count)
+for net, (xc, y0) in risers.items():
+    vias(2, xc, y0)
+    metal(3, xc - SIGNAL_M3 / 2, y0 - VIA_PAD / 2, xc + SIGNAL_M3 / 2, stack_y + VIA_PAD / 2)
+    stack(xc, stack_y, 3, 5)
     pin(5, net, xc - PAD_W / 2, stack_y - VIA_PAD / 2, xc + PAD_W / 2, Y_TOP)
+
+# dn leaves its track at the island's centre, so that neither half of the
+# track carries more than half the side's current, and jogs over to its pad
+# above the pair
+dn_cuts = cuts(SIDE_PEAK_MA)
+dn_x = PAD_X["dn"]
+vias(2, 0, pair_drain_y, dn_cuts)
+metal(3, -DRAIN_M3 / 2, pair_drain_y - VIA_PAD / 2, DRAIN_M3 / 2, top_rail_y + DRAIN_M3 / 2)
+metal(3, -DRAIN_M3 / 2, top_rail_y - DRAIN_M3 / 2, dn_x + DRAIN_M3 / 2, top_rail_y + DRAIN_M3 / 2)
+metal(3, dn_x - DRAIN_M3 / 2, top_rail_y, dn_x + DRAIN_M3 / 2, stack_y + VIA_PAD / 2)
+stack(dn_x, stack_y, 3, 5, dn_cuts)
+pin(5, "dn", dn_x - PAD_W / 2, stack_y - VIA_PAD / 2, dn_x + PAD_W / 2, Y_TOP)
+
+# dp: each half device up to the Metal4 bus, which carries the side to its pad
 drain_x = [pair.centre(1), pair.centre(3)]
+half_cuts = math.ceil(cuts(SIDE_PEAK_MA / 2) / 2)
 for xc in drain_x:
-    vias(2, xc, pair_drain_y, 2, 1)
+    vias(2, xc, pair_drain_y, cuts(SIDE_PEAK_MA / 2), 1)
     metal(3, xc - DRAIN_M3 / 2, pair_drain_y - VIA_PAD / 2, xc + DRAIN_M3 / 2,
           dp_bus_y + DRAIN_M3 / 2)
-    vias(3, xc, dp_bus_y, 2, 2)
+    vias(3, xc, dp_bus_y, half_cuts, 2)
 metal(4, drain_x[0] - DRAIN_M3 / 2, dp_bus_y - DRAIN_M3 / 2, drain_x[1] + DRAIN_M3 / 2,
       dp_bus_y + DRAIN_M3 / 2)
-vias(4, PAD_X["dp"], dp_bus_y, 2, 2)
+vias(4, PAD_X["dp"], dp_bus_y, math.ceil(cuts(SIDE_PEAK_MA) / 2), 2)
 pin(5, "dp", PAD_X["dp"] - PAD_W / 2, dp_bus_y - DRAIN_M3 / 2, PAD_X["dp"] + PAD_W / 2, Y_TOP)
 
 # Other ports down to Metal3 pins at the bottom edge
@@ -567,19 +663,21 @@ Y_BOTTOM = snap(bottom_rail_y - RAIL / 2 - 1.5)
 PIN_H = 0.8
 vias(1, nswitch.centre(0), switch_strap_y, below=False)
 sinks = {  # net: (x, start y)
-    "nbias": (clamp.centre(0), nbias_y),
+    "nbias": (nbias_x, nbias_y),
+    "nreg": (nreg_riser_x, nreg_y),
     "en": (nswitch.centre(0), switch_strap_y),
     "iref": ((nswitch.x1 + pswitch.spans[0][0]) / 2, band_tracks["iref"]),
     "enb": (pswitch.centre(0), enb_y),
     "vdd": (tap_xc, band_tracks["vdd"]),
 }
-vias(1, clamp.centre(0), nbias_y, below=False)
-vias(2, clamp.centre(0), band_tracks["nbias"])
+vias(2, nbias_x, band_tracks["nbias"])
+vias(2, nreg_riser_x, band_tracks["nreg"])
 for net, (xc, y0) in sinks.items():
     vias(2, xc, y0)
     metal(3, xc - SIGNAL_M3 / 2, Y_BOTTOM, xc + SIGNAL_M3 / 2, y0 + VIA_PAD / 2)
     pin(3, net, xc - SIGNAL_M3 / 2, Y_BOTTOM, xc + SIGNAL_M3 / 2, Y_BOTTOM + PIN_H)
-vss_x = -band_width / 2 - 2.0
+# vss leaves at the axis, so that each side of the ring carries half the supply
+vss_x = 0.0
 vss_m3 = wire_width(SUPPLY_MA, 3, 1.2)
 stack(vss_x, bottom_rail_y, 1, 3, math.ceil(cuts(SUPPLY_MA) / 2), 2)
 metal(3, vss_x - vss_m3 / 2, Y_BOTTOM, vss_x + vss_m3 / 2, bottom_rail_y)

@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
-WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()

@@ -117,15 +117,18 @@ def macro(en_source, gates=("gp", "gn"), code="{trim_code}", tank_gates=None, ex
         dut = (f"xdut vdd 0 en iref clkout ready trim5 trim4 trim3 trim2 trim1 trim0 "
                f"{gates[0]} {gates[1]} {tank_gates[0]} {tank_gates[1]} wakeclk_open")
         prefix = "xdut"
+    # parts.spice sets iref to 50 uA after the header, so a row's own value goes after it
+    iref = f".param iref = {os.environ['SIGNOFF_IREF']}" if "SIGNOFF_IREF" in os.environ else ""
     return f"""
 .include stdcells.spice
 .include {ROOT}/benches/parts.spice
+{iref}
 .include {ROOT}/circuits/wakeclk.spice
 {logic}
 .param trim_code = 32
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
-xiref iref iref_source
+xiref iref iref_source current={{iref}}
 {en_source}
 xen en en_ramp vload 0 sg13g2_buf_1
 {dut}

@@ -40,7 +40,18 @@ QUANTITIES = {
 }
 OPTIONAL_QUANTITIES = {
     "tail_noise_2f0_a2_hz": "tail drain noise at 2 f0",
+    "g_m1_start_s": "pair transconductance at start-up, R on",
+    "regulated_noise_2f0_a2_hz": "regulated tail part's drain noise at 2 f0",
+    "regulated_noise_1mhz_a2_hz": "regulated tail part's drain noise at 1 MHz",
+    "loop_input_noise_1mhz_v2_hz": "detector and OTA noise at the OTA input, at 1 MHz",
+    "loop_gain_a_v": "tail current per volt at the OTA input, inside the loop's bandwidth",
+    "loop_crossover_hz": "amplitude loop crossover",
+    "pushing_hz_a": "frequency pushing by the tail current",
 }
+
+# Inputs that only make sense together; the regulated terms need all of them.
+REGULATED_QUANTITIES = ("regulated_noise_2f0_a2_hz", "regulated_noise_1mhz_a2_hz", "loop_input_noise_1mhz_v2_hz",
+                        "loop_gain_a_v", "loop_crossover_hz", "pushing_hz_a")
 
 
 def _check_positive(name, value, label):
@@ -86,6 +97,13 @@ class Inputs:
     temperature_k: float
     drain_noise_points: tuple
     tail_noise_2f0_a2_hz: float | None = None
+    g_m1_start_s: float | None = None
+    regulated_noise_2f0_a2_hz: float | None = None
+    regulated_noise_1mhz_a2_hz: float | None = None
+    loop_input_noise_1mhz_v2_hz: float | None = None
+    loop_gain_a_v: float | None = None
+    loop_crossover_hz: float | None = None
+    pushing_hz_a: float | None = None
 
     def __post_init__(self):
         for name, label in QUANTITIES.items():
@@ -97,9 +115,14 @@ class Inputs:
                 _check_points(self.drain_noise_points)
             else:
                 _check_positive(name, getattr(self, name), label)
-        if self.tail_noise_2f0_a2_hz is not None:
-            _check_positive("tail_noise_2f0_a2_hz", self.tail_noise_2f0_a2_hz,
-                            OPTIONAL_QUANTITIES["tail_noise_2f0_a2_hz"])
+        for name, label in OPTIONAL_QUANTITIES.items():
+            if getattr(self, name) is not None:
+                _check_positive(name, getattr(self, name), label)
+        given = [name for name in REGULATED_QUANTITIES if getattr(self, name) is not None]
+        if given and len(given) != len(REGULATED_QUANTITIES):
+            missing = [name for name in REGULATED_QUANTITIES if name not in given]
+            raise ValueError(f"{missing[0]}: {OPTIONAL_QUANTITIES[missing[0]]} is missing, "
+                             f"and the regulated terms need it beside {given[0]}")
 
         # unit slips
         resonance = 1 / (2 * math.pi * math.sqrt(self.L_T_h * self.C_p_f))
@@ -107,6 +130,10 @@ class Inputs:
             raise ValueError(
                 f"f0_hz: 1/(2 pi sqrt(L_T C_p)) is {resonance:.4g} Hz against f0 = "
                 f"{self.f0_hz:.4g} Hz, check the units of L_T_h and C_p_f")
+
+    @property
+    def regulated(self):
+        return self.pushing_hz_a is not None
 
 
 def inputs_from_dict(values):
@@ -341,6 +368,43 @@ def tail_estimate(tail_psd, V_tank, C_p, offset_hz):
     return tail_psd / math.pi**2 / (4 * V_tank**2 * C_p**2 * dw**2)
 
 
+def loop_suppression(crossover_hz, offset_hz):
+    """Share of a tail current's own low-frequency noise power that the amplitude loop leaves.
+
+    The integrator makes the loop gain f_c/(j f), so a disturbance of the tail
+    is left as f/(f - j f_c) of itself.
+    """
+    return offset_hz**2 / (offset_hz**2 + crossover_hz**2)
+
+
+def loop_current_psd(input_psd, gain_a_v, crossover_hz, offset_hz):
+    """Tail current noise that the loop makes from noise at its OTA input.
+
+    Inside its bandwidth the loop moves the tail until the detector's output
+    follows the noise, gain_a_v amperes a volt; above it the integrator rolls
+    off as f_c/f.
+    """
+    return input_psd * gain_a_v**2 * crossover_hz**2 / (offset_hz**2 + crossover_hz**2)
+
+
+def flicker_at(psd_1mhz, offset_hz):
+    """A low-frequency PSD given at 1 MHz, moved to another offset as 1/f.
+
+    Only the report's own offset is exact; the others assume that flicker
+    dominates there, which overstates the noise above its corner.
+    """
+    return psd_1mhz * REPORT_OFFSET_HZ / offset_hz
+
+
+def pushing_estimate(current_psd, pushing_hz_a, offset_hz):
+    """Phase noise of a low-frequency tail current noise through frequency pushing.
+
+    The tail noise frequency-modulates the tank with K = df/dI_tail, so
+    S_phi = K^2 S_I/f^2 and L = S_phi/2.
+    """
+    return pushing_hz_a**2 * current_psd / (2 * offset_hz**2)
+
+
 def decibels(value):
     return 10 * math.log10(value)
 
@@ -356,6 +420,8 @@ class Estimate:
     flicker: float
     thermal: float
     tail: float | None
+    regulated: float | None = None
+    loop: float | None = None
 
     @property
     def flicker_dbc(self):
@@ -371,12 +437,20 @@ class Estimate:
 
     @property
     def total_dbc(self):
-        """Every source the inputs give: the pair and tank of equation 22, and the tail where it is known."""
-        return decibels(self.flicker + self.thermal + (self.tail or 0.0))
+        """Every source the inputs give: the pair and tank of equation 22, the tail and the loop where they are known."""
+        return decibels(self.flicker + self.thermal + (self.tail or 0.0) + (self.regulated or 0.0) + (self.loop or 0.0))
 
     @property
     def tail_dbc(self):
         return None if self.tail is None else decibels(self.tail)
+
+    @property
+    def regulated_dbc(self):
+        return None if self.regulated is None else decibels(self.regulated)
+
+    @property
+    def loop_dbc(self):
+        return None if self.loop is None else decibels(self.loop)
 
 
 def evaluate(inputs, gain=None, offset_hz=REPORT_OFFSET_HZ, harmonics=HARMONICS):
@@ -407,7 +481,21 @@ def evaluate(inputs, gain=None, offset_hz=REPORT_OFFSET_HZ, harmonics=HARMONICS)
     tail = None
     if inputs.tail_noise_2f0_a2_hz is not None:
         tail = tail_estimate(inputs.tail_noise_2f0_a2_hz, inputs.V_tank_v, inputs.C_p_f, offset_hz)
-    return Estimate(gain, phi, isf_ratio, corner, flicker, thermal, tail)
+    regulated = loop = None
+    if inputs.regulated:
+        regulated = regulated_estimate(inputs, offset_hz)
+        input_psd = flicker_at(inputs.loop_input_noise_1mhz_v2_hz, offset_hz)
+        loop = pushing_estimate(loop_current_psd(input_psd, inputs.loop_gain_a_v, inputs.loop_crossover_hz, offset_hz),
+                                inputs.pushing_hz_a, offset_hz)
+    return Estimate(gain, phi, isf_ratio, corner, flicker, thermal, tail, regulated, loop)
+
+
+def regulated_estimate(inputs, offset_hz):
+    """The regulated tail part's own noise: near 2 f0 as the tail's, and at the offset through pushing,
+    less what the loop takes out inside its bandwidth."""
+    high = tail_estimate(inputs.regulated_noise_2f0_a2_hz, inputs.V_tank_v, inputs.C_p_f, offset_hz)
+    low_psd = flicker_at(inputs.regulated_noise_1mhz_a2_hz, offset_hz) * loop_suppression(inputs.loop_crossover_hz, offset_hz)
+    return high + pushing_estimate(low_psd, inputs.pushing_hz_a, offset_hz)
 
 
 def sweep(inputs, gains=SWEEP_GAINS, offset_hz=REPORT_OFFSET_HZ):
@@ -418,8 +506,11 @@ def report(inputs):
     """Figures as (name, value) pairs, at 1 MHz offset."""
     noise = drain_noise_fit(inputs.drain_noise_points)
     point = evaluate(inputs)
-    figures = [
-        ("excess_gain", point.excess_gain),
+    figures = [("excess_gain", point.excess_gain)]
+    if inputs.g_m1_start_s is not None:
+        figures += [("excess_gain_start", excess_gain(inputs.g_m1_start_s, inputs.R_T_ohm, inputs.n)),
+                    ("excess_gain_steady", point.excess_gain)]
+    figures += [
         ("phi_rad", point.phi_rad),
         ("phi_eq14_rad", phi_eq14(inputs.v_ov_v, inputs.n * inputs.V_tank_v)),
         ("square_law_ratio", inputs.g_m1_s * inputs.v_ov_v / (2 * inputs.i_d_a)),
@@ -433,6 +524,8 @@ def report(inputs):
     ]
     if point.tail is not None:
         figures.append(("pn_tail_1mhz_dbc", point.tail_dbc))
+    if point.regulated is not None:
+        figures += [("pn_regulated_1mhz_dbc", point.regulated_dbc), ("pn_loop_1mhz_dbc", point.loop_dbc)]
     figures.append(("pn_1mhz_dbc", point.total_dbc))
 
     for estimate in sweep(inputs):

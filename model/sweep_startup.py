@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40, 27, 85)
-FIGURES = ("model_t90_ns", "model_amplitude_v", "model_freq_ghz", "param_a", "param_tau_bias_ns")
+FIGURES = ("model_t90_ns", "model_amplitude_v", "model_freq_ghz", "param_a", "param_tau_bias_ns", "param_target_v",
+           "model_regulation")
 BENCH = "model_sweep"
 
 
@@ -71,12 +72,14 @@ def main():
              "|---|" + "---|" * len(TEMPERATURES)]
     for vdd in SUPPLIES:
         lines.append(f"| {vdd:.2f} V | " + " | ".join(cell(results[(vdd, temp)]["model_t90_ns"], 1) for temp in TEMPERATURES) + " |")
-    lines += ["", "Amplitude (V), frequency (GHz), excess gain and bias time constant (ns) at each point", "",
-              "| VDD | Temperature | Amplitude | Frequency | a | tau_bias |", "|---|---|---|---|---|---|"]
+    lines += ["", "Amplitude (V), frequency (GHz), excess gain, bias time constant (ns), the regulator's target (V) "
+              "and the regulated part's steady share at each point", "",
+              "| VDD | Temperature | Amplitude | Frequency | a | tau_bias | Target | R share |", "|---|---|---|---|---|---|---|---|"]
     for vdd, temp in points:
         values = results[(vdd, temp)]
         lines.append(f"| {vdd:.2f} V | {temp} C | {cell(values['model_amplitude_v'], 3)} | {cell(values['model_freq_ghz'], 4)} | "
-                     f"{cell(values['param_a'], 2)} | {cell(values['param_tau_bias_ns'], 2)} |")
+                     f"{cell(values['param_a'], 2)} | {cell(values['param_tau_bias_ns'], 2)} | "
+                     f"{cell(values['param_target_v'], 3)} | {cell(values['model_regulation'], 2)} |")
     table = "\n".join(lines) + "\n"
     (folder / "table.md").write_text(table)
     print(table)

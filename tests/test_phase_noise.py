@@ -61,6 +61,15 @@ def test_total_sums_every_term():
     without_tail = phase_noise.Estimate(3.0, 1.3, 0.02, 2e5, flicker=1e-13, thermal=1e-13, tail=None)
     assert without_tail.total_dbc == pytest.approx(without_tail.eq22_dbc)
 
+    # five terms, the regulated part's and the loop's unequal: 1 + 1 + 1 + 2 + 4 = 9 times 1e-13
+    regulated = phase_noise.Estimate(3.0, 1.3, 0.02, 2e5, flicker=1e-13, thermal=1e-13, tail=1e-13,
+                                     regulated=2e-13, loop=4e-13)
+    assert regulated.total_dbc == pytest.approx(-130.0 + 9.5424, abs=1e-3)
+    swapped = phase_noise.Estimate(3.0, 1.3, 0.02, 2e5, flicker=1e-13, thermal=1e-13, tail=1e-13,
+                                   regulated=4e-13, loop=2e-13)
+    assert swapped.total_dbc == pytest.approx(regulated.total_dbc, abs=1e-9)
+    assert (regulated.regulated_dbc, regulated.loop_dbc) == pytest.approx((-126.9897, -123.9794), abs=1e-3)
+
 
 def test_tail_estimate_hand_value():
     # S_tail/pi^2 = 2.0e-22/9.869604 = 2.026424e-23
@@ -69,6 +78,66 @@ def test_tail_estimate_hand_value():
     inputs = phase_noise.load_inputs(CASES / "phase_noise_thermal_unequal.toml")
     estimate = phase_noise.evaluate(inputs, offset_hz=1.0e6)
     assert estimate.tail_dbc == pytest.approx(-132.9993, abs=0.01)
+
+
+# Regulated tail part and amplitude loop against hand arithmetic
+
+REGULATED = "phase_noise_regulated.toml"
+
+
+def test_regulated_terms_hand_values():
+    inputs = phase_noise.load_inputs(CASES / REGULATED)
+    answers = expected(REGULATED)
+    for offset, regulated, loop in zip(answers["offsets_hz"], answers["pn_regulated_dbc"], answers["pn_loop_dbc"]):
+        estimate = phase_noise.evaluate(inputs, offset_hz=offset)
+        assert estimate.regulated_dbc == pytest.approx(regulated, abs=0.01)
+        assert estimate.loop_dbc == pytest.approx(loop, abs=0.01)
+
+
+def test_loop_terms_follow_the_crossover():
+    # inside the bandwidth the loop passes its input and holds the tail; far outside, the reverse
+    assert phase_noise.loop_suppression(1.0e6, 1.0e5) == pytest.approx(1 / 101, rel=1e-12, abs=0)
+    assert phase_noise.loop_suppression(1.0e5, 1.0e6) == pytest.approx(100 / 101, rel=1e-12, abs=0)
+    assert phase_noise.loop_current_psd(4.0e-14, 2.0e-3, 1.0e6, 1.0e5) == pytest.approx(
+        4.0e-14 * 4.0e-6 * 100 / 101, rel=1e-12, abs=0)
+    assert phase_noise.loop_current_psd(4.0e-14, 2.0e-3, 1.0e5, 1.0e6) == pytest.approx(
+        4.0e-14 * 4.0e-6 / 101, rel=1e-12, abs=0)
+    # L = K^2 S_I / (2 f^2): 1e18 * 2e-20 / 2e12 = 1e-14
+    assert phase_noise.pushing_estimate(2.0e-20, 1.0e9, 1.0e6) == pytest.approx(1.0e-14, rel=1e-12, abs=0)
+
+
+def test_regulated_case_prints_every_term():
+    result = run_cli(REGULATED)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    answers = expected(REGULATED)
+    assert values["excess_gain_start"] == pytest.approx(answers["excess_gain_start"], rel=1e-5, abs=0)
+    assert values["excess_gain_steady"] == pytest.approx(answers["excess_gain_steady"], rel=1e-5, abs=0)
+    assert values["pn_regulated_1mhz_dbc"] == pytest.approx(answers["pn_regulated_dbc"][0], abs=0.01)
+    assert values["pn_loop_1mhz_dbc"] == pytest.approx(answers["pn_loop_dbc"][0], abs=0.01)
+    terms = sum(10 ** (values[name] / 10) for name in (
+        "pn_thermal_1mhz_dbc", "pn_flicker_1mhz_dbc", "pn_tail_1mhz_dbc", "pn_regulated_1mhz_dbc", "pn_loop_1mhz_dbc"))
+    assert values["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(terms), abs=2e-3)
+
+
+@pytest.mark.parametrize("name", phase_noise.REGULATED_QUANTITIES)
+def test_regulated_inputs_come_together(name):
+    with open(CASES / REGULATED, "rb") as handle:
+        values = tomllib.load(handle)
+    del values["expected"]
+    del values[name]
+    with pytest.raises(ValueError, match=name):
+        phase_noise.inputs_from_dict(values)
+
+
+@pytest.mark.parametrize("name", ["loop_crossover_hz", "pushing_hz_a", "loop_input_noise_1mhz_v2_hz", "g_m1_start_s"])
+def test_regulated_inputs_must_be_positive(name):
+    with open(CASES / REGULATED, "rb") as handle:
+        values = tomllib.load(handle)
+    del values["expected"]
+    values[name] = -1.0
+    with pytest.raises(ValueError, match=name):
+        phase_noise.inputs_from_dict(values)
 
 
 # Refused inputs
@@ -251,3 +320,37 @@ def test_cli_refuses_negative_rt():
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
     assert "R_T" in result.stderr
+
+
+# The noise bench's own measurements of the loop
+
+@pytest.fixture(scope="module")
+def noise_bench():
+    from measure import ngspice
+    return ngspice.bench_module("noise")
+
+
+def test_balance_known(noise_bench):
+    level = [0.01 * k for k in range(61)]
+    current = [40e-6 * (0.34 - x) for x in level]
+    found, slope = noise_bench.balance(level, current)
+    assert found == pytest.approx(0.34, abs=1e-9)
+    assert slope == pytest.approx(40e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("case", ["swapped", "none", "twice"])
+def test_balance_refuses_a_bad_sweep(noise_bench, case):
+    level = [0.01 * k for k in range(61)]
+    current = {
+        "swapped": [-40e-6 * (0.34 - x) for x in level],
+        "none": [40e-6 * (0.9 - x) for x in level],
+        "twice": [40e-6 * (0.2 - x) * (0.4 - x) for x in level],
+    }[case]
+    with pytest.raises(noise_bench.MeasureError):
+        noise_bench.balance(level, current)
+
+
+def test_regulated_share_known(noise_bench):
+    assert noise_bench.regulated_share(3.0e-22, 1.0e-22, "2 f0") == pytest.approx(2.0e-22, rel=1e-12, abs=0)
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.regulated_share(1.0e-22, 3.0e-22, "2 f0")

@@ -215,20 +215,21 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def run_model(folder, parameters, stop=100e-9):
+def run_model(folder, parameters, stop=100e-9, step=5e-12):
     words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {folder / 'startup.osdi'}\n")
     (folder / "deck.sp").write_text(f"""startup model alone
 ven en 0 pwl(0 0 {EN} 0 {EN + 100e-12} 1.2)
-nstartup outp outn envelope en 0 startup_model {words}
+nstartup outp outn envelope regulation en 0 startup_model {words}
 .model startup_model wakeclk_startup
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop} 0 5p
+tran {step} {stop} 0 {step}
 let tank = v(outp) - v(outn)
 let envelope = v(envelope)
-wrdata model.dat tank envelope
+let regulation = v(regulation)
+wrdata model.dat tank envelope regulation
 quit
 .endc
 .end
@@ -237,6 +238,7 @@ quit
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     rows = np.loadtxt(folder / "model.dat", skiprows=1)
+    run_model.regulation = rows[:, 3]
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
@@ -281,6 +283,111 @@ def test_output_conductance_keeps_the_small_signal_growth(compiled):
     assert grown == pytest.approx(time[np.argmax(expected >= 0.9 * final)], abs=0.3e-9)
 
 
+# the amplitude loop
+
+# F + R with F half the tail: the open-loop amplitude is 0.600 V with R on and 0.281 V with F alone
+REGULATED = dict(MODEL, fixed_share=0.5, gain_exponent=0.5, target=0.45, attack_begin=0.40, attack_end=0.55,
+                 rate=5.0e7, slew_rate=2.0e7, steer_center=0.9, steer_width=0.08, t_arm=10e-9, tau_reg=10e-12)
+LOOP_STOP = 400e-9
+LOOP_STEP = 20e-12
+
+
+def share_amplitude(parameters, share):
+    """Steady amplitude with the tail at share of F + R, where the limiter's effective gain is 1."""
+    a_share = parameters["a"] * share ** parameters["gain_exponent"]
+    limit = 4 / math.pi * parameters["i_tail"] * share * parameters["r_t"] * (1 - parameters["n"]) ** 2
+    m = parameters["sharpness"]
+    return limit * (a_share ** m - 1) ** (1 / m) / a_share
+
+
+def steal_of(parameters, amplitude):
+    """The attack pair's share of the steering unit: 1/20 at attack_begin, 1 at attack_end, 2 at most."""
+    span = parameters["attack_end"] - parameters["attack_begin"]
+    return 2 / (1 + math.exp(-math.log(39) * (amplitude - parameters["attack_end"]) / span))
+
+
+def bisect(function, low, high, steps=80):
+    """Root of an increasing function between low and high."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return 0.5 * (low + high)
+
+
+def attack_equilibrium(parameters):
+    """Lowest amplitude that the attack alone holds, with the integrator at R on.
+
+    The envelope is a first-order system, so with no delay in the attack it
+    cannot pass this point on its way up.
+    """
+    fixed = parameters["fixed_share"]
+    return bisect(lambda amplitude: amplitude - share_amplitude(
+        parameters, fixed + (1 - fixed) * max(1 - steal_of(parameters, amplitude), 0)), 0.3, parameters["attack_end"])
+
+
+def test_steal_has_its_knee_where_named():
+    assert steal_of(REGULATED, REGULATED["attack_begin"]) == pytest.approx(0.05, rel=1e-9)
+    assert steal_of(REGULATED, REGULATED["attack_end"]) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_loop_settles_at_its_target_with_r_partly_on(compiled):
+    time, tank, envelope = run_model(compiled, REGULATED, LOOP_STOP, LOOP_STEP)
+    regulation = run_model.regulation
+    assert envelope[-1] == pytest.approx(REGULATED["target"], rel=2e-3)
+
+    # R as the steady state asks: the share of F + R whose own amplitude is the target
+    share = bisect(lambda s: share_amplitude(REGULATED, s) - REGULATED["target"], 0.5, 1.0)
+    expected = (share - 0.5) / 0.5
+    assert 0.2 < expected < 0.8
+    assert regulation[-1] == pytest.approx(expected, abs=5e-3)
+    before = time < EN + REGULATED["t_arm"] - 0.5e-9
+    assert np.all(regulation[before] > 0.995)
+
+    result = startup.startup(time, tank, EN)
+    assert result.amplitude_v == pytest.approx(REGULATED["target"], rel=3e-3)
+
+
+def test_unreachable_target_leaves_the_open_loop_amplitude(compiled):
+    parameters = dict(REGULATED, target=0.9, attack_begin=0.85, attack_end=1.0)
+    _, _, envelope = run_model(compiled, parameters, LOOP_STOP, LOOP_STEP)
+    open_loop = share_amplitude(parameters, 1.0)
+    assert open_loop == pytest.approx(0.6002, abs=1e-3)
+    assert envelope[-1] == pytest.approx(open_loop, rel=2e-3)
+    assert run_model.regulation[-1] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_attack_bounds_the_overshoot(compiled):
+    # a slow integrator leaves the start to the attack alone
+    slow = dict(REGULATED, rate=1.0e3, slew_rate=1.0e3)
+    bound = attack_equilibrium(slow)
+    assert REGULATED["target"] < bound < REGULATED["attack_end"]
+    _, _, envelope = run_model(compiled, slow, 150e-9, LOOP_STEP)
+    assert np.max(envelope) == pytest.approx(bound, rel=5e-3)
+    assert np.max(envelope) <= bound * 1.002
+
+    # A lag of tau_reg in the regulated part lets the envelope grow for about
+    # that long past the bound, at most at the full small-signal rate.
+    lagged = dict(slow, tau_reg=0.5e-9)
+    growth = 2 * math.pi * MODEL["f0"] / (2 * MODEL["q"]) * (MODEL["a"] - 1)
+    _, _, envelope = run_model(compiled, lagged, 150e-9, LOOP_STEP)
+    assert bound < np.max(envelope) <= bound * math.exp(growth * lagged["tau_reg"])
+
+    # without the attack the start runs up to the open-loop amplitude
+    unguarded = dict(slow, attack_begin=5.0, attack_end=6.0)
+    _, _, envelope = run_model(compiled, unguarded, 150e-9, LOOP_STEP)
+    assert np.max(envelope) > 0.98 * share_amplitude(unguarded, 1.0)
+
+
+def test_integrator_is_held_until_armed(compiled):
+    # no attack and a late arming: the start reaches the open-loop amplitude, then the integrator pulls it back
+    late = dict(REGULATED, t_arm=60e-9, attack_begin=5.0, attack_end=6.0)
+    time, _, envelope = run_model(compiled, late, LOOP_STOP, LOOP_STEP)
+    held = time < EN + late["t_arm"] - 0.5e-9
+    assert np.max(envelope[held]) > 0.98 * share_amplitude(late, 1.0)
+    assert np.all(run_model.regulation[held] > 0.995)
+    assert envelope[-1] == pytest.approx(late["target"], rel=3e-3)
+
+
 # devices under a block, for the bank's stress
 
 BANK = """
@@ -314,3 +421,168 @@ def test_devices_need_every_port(tmp_path):
 def test_devices_of_a_missing_block_fail(tmp_path):
     with pytest.raises(NetlistError):
         devices(BANK, tmp_path, "nobank", "xdut.xbank", {})
+
+
+# the regulator's block-run measurements
+
+@pytest.fixture(scope="module")
+def bench():
+    from measure import ngspice
+    return ngspice.bench_module("model")
+
+
+def test_steering_fit_recovers_its_curve(bench):
+    voltage = np.linspace(0, 1.2, 121)
+    current = 0.85e-3 + 0.85e-3 * (1 + np.tanh((voltage - 0.62) / 0.07)) / 2
+    fixed, centre, width = bench.steering_fit(voltage, current)
+    assert fixed == pytest.approx(0.5, abs=1e-3)
+    assert centre == pytest.approx(0.62, abs=1e-3)
+    assert width == pytest.approx(0.07, rel=0.01)
+
+    # an unequal split gives its own share
+    fixed, _, _ = bench.steering_fit(voltage, 0.5e-3 + 1.5e-3 * (1 + np.tanh((voltage - 0.62) / 0.07)) / 2)
+    assert fixed == pytest.approx(0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["falling", "flat", "short", "nan"])
+def test_steering_fit_refuses_a_bad_sweep(bench, case):
+    voltage = np.linspace(0, 1.2, 121)
+    current = 0.85e-3 + 0.85e-3 * (1 + np.tanh((voltage - 0.62) / 0.07)) / 2
+    if case == "falling":
+        current = current[::-1]
+    elif case == "flat":
+        current = np.full_like(voltage, 1e-3)
+    elif case == "short":
+        voltage, current = voltage[:5], current[:5]
+    else:
+        current[40] = np.nan
+    with pytest.raises(MeasureError):
+        bench.steering_fit(voltage, current)
+
+
+@pytest.mark.parametrize("exponent", [0.5, 0.8])
+def test_gain_exponent_known(bench, exponent):
+    current = np.linspace(0.4e-3, 1.7e-3, 40)
+    assert bench.gain_exponent(current, 0.02 * (current / 1e-3) ** exponent) == pytest.approx(exponent, abs=1e-6)
+
+
+def test_gain_exponent_refuses_a_bad_sweep(bench):
+    current = np.linspace(0.4e-3, 1.7e-3, 40)
+    with pytest.raises(MeasureError):
+        bench.gain_exponent(current, -0.02 * current)
+    with pytest.raises(MeasureError):
+        bench.gain_exponent(np.full(40, 1e-3), np.full(40, 0.02))
+
+
+def attack_curve(begin, end, steered=0.999):
+    amplitude = np.linspace(0.3, 1.4, 200)
+    steal = 2 / (1 + np.exp(-math.log(39) * (amplitude - end) / (end - begin)))
+    return amplitude, np.maximum(steered - steal, 0)
+
+
+@pytest.mark.parametrize("begin, end", [(0.80, 0.98), (0.70, 1.10)])
+def test_attack_fit_recovers_begin_and_end(bench, begin, end):
+    amplitude, share = attack_curve(begin, end)
+    fitted = bench.attack_fit(amplitude, share, 0.999)
+    assert fitted == pytest.approx((begin, end), abs=2e-3)
+
+
+def test_attack_fit_refuses_a_bad_curve(bench):
+    amplitude, share = attack_curve(0.8, 0.98)
+    with pytest.raises(MeasureError):
+        bench.attack_fit(amplitude, np.full_like(share, 0.999), 0.999)
+    with pytest.raises(MeasureError):
+        bench.attack_fit(amplitude[::-1], share[::-1], 0.999)
+    garbled = share.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError):
+        bench.attack_fit(amplitude, garbled, 0.999)
+
+
+def test_target_crossing_known(bench):
+    amplitude = np.linspace(0.5, 1.2, 50)
+    target, slope = bench.target_crossing(amplitude, 12e-6 * (0.85 - amplitude))
+    assert target == pytest.approx(0.85, abs=1e-6)
+    assert slope == pytest.approx(12e-6, rel=1e-6)
+    # the other sign is an OTA wired the wrong way round
+    with pytest.raises(MeasureError):
+        bench.target_crossing(amplitude, -12e-6 * (0.85 - amplitude))
+    with pytest.raises(MeasureError):
+        bench.target_crossing(amplitude, 12e-6 * (1.5 - amplitude))
+
+
+def test_saturation_current_known(bench):
+    # 20 uA tanh with 15 uA/V, 0.5 V past the target: 20 tanh(0.375) = 7.166 uA
+    assert bench.saturation_current(15e-6, 0.5, 20e-6 * math.tanh(0.375)) == pytest.approx(20e-6, rel=1e-4)
+    assert bench.saturation_current(15e-6, 0.5, 7.5e-6) == pytest.approx(75e-6)
+    with pytest.raises(MeasureError):
+        bench.saturation_current(15e-6, 0.5, -7e-6)
+
+
+def test_settling_time_known(bench):
+    time = np.linspace(0, 1000e-9, 10001)
+    envelope = 0.85 * (1 + 0.2 * np.exp(-time / 50e-9))
+    # over 20 ns the envelope moves by 0.2 e^(-t/50) (1 - e^(-0.4)) / (1 + 0.2 e^(-t/50)), under 1%
+    # once 0.2 e^(-t/50) < 0.01 / 0.31968 = 0.03128, so from 50 ns ln(0.2 / 0.03128) = 92.8 ns
+    assert bench.settling_time(time, envelope) == pytest.approx(92.8e-9, abs=0.3e-9)
+    # a rise that still moves 1.1% in the last 20 ns of its run
+    with pytest.raises(MeasureError):
+        bench.settling_time(time[:3001], 1 - 0.8 * np.exp(-time[:3001] / 100e-9))
+    with pytest.raises(MeasureError):
+        bench.settling_time(time, -envelope)
+
+
+def test_cycle_means_known(bench):
+    time = np.linspace(0, 20e-9, 20001)
+    value = 3e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * time) + 1e-4 * (time > 10e-9)
+    centres, means = bench.cycle_means(time, value, 1e-9, 2e-9, 18e-9)
+    assert centres.size == 16
+    assert means[:8] == pytest.approx(np.full(8, 3e-3), rel=1e-4)
+    assert means[8:] == pytest.approx(np.full(8, 3.1e-3), rel=1e-4)
+    with pytest.raises(MeasureError):
+        bench.cycle_means(time, value, 1e-9, 2e-9, 30e-9)
+
+
+def test_arming_delay_known(bench):
+    time = np.linspace(0, 60e-9, 6001)
+    en = 1.2 * np.clip((time - 5e-9) / 0.1e-9, 0, 1)
+    armed = 1.2 * np.clip((time - 34e-9) / 0.1e-9, 0, 1)
+    data = {"time": time, "en": en, "armed": armed}
+    assert bench.arming_delay(data, 1.2) == pytest.approx(29e-9, abs=0.05e-9)
+    with pytest.raises(MeasureError):
+        bench.arming_delay(dict(data, armed=np.zeros_like(time)), 1.2)
+
+
+def test_regulation_figures_known(bench):
+    # gates driven as the bench drives them, a gate-to-drain ratio of 0.8, so the amplitude is 2.5 times the gate peak
+    period = 1e-9
+    start = 55e-9
+    time = np.arange(0, start + bench.DRIVE_RAMP + 10e-9, 10e-12)
+    gate = bench.DRIVE_LOW + (bench.DRIVE_HIGH - bench.DRIVE_LOW) * np.clip((time - start) / bench.DRIVE_RAMP, 0, 1)
+    amplitude = 2.5 * gate
+    begin, end, target = 0.90, 1.05, 0.85
+    steal = 2 / (1 + np.exp(-math.log(39) * (amplitude - end) / (end - begin)))
+    share = np.maximum(0.5 - steal, 0)
+    # the driven tail falls by 8% over the foot of the ramp and rises by 3% at its top
+    lift = 1 - 0.08 * np.clip((amplitude - 0.3) / 0.4, 0, 1) + 0.03 * np.clip((amplitude - 1.2) / 0.4, 0, 1)
+    ripple = np.sin(2 * np.pi * time / period)
+    data = {"time": time, "itail": 1.1e-3 * lift * (0.5 + 0.5 * share) * (1 + 0.02 * ripple),
+            "ota": 15e-6 * (target - amplitude) + 5e-6 * ripple}
+    found = bench.regulation_figures(data, period, 0.8, 0.5, start)
+    assert found["target"] == pytest.approx(target, abs=3e-3)
+    assert found["ota_slope"] == pytest.approx(15e-6, rel=0.02)
+    assert (found["attack_begin"], found["attack_end"]) == pytest.approx((begin, end), abs=0.01)
+
+    # a ratio taken the wrong way up moves every amplitude
+    wrong = bench.regulation_figures(data, period, 1.25, 0.5, start)
+    assert wrong["target"] == pytest.approx(target * 0.8 / 1.25, abs=3e-3)
+
+
+def test_attack_span_bounds_the_steep_fall(bench):
+    current = np.concatenate((np.linspace(1.225, 1.21, 20), np.linspace(1.20, 0.86, 8), np.linspace(0.86, 0.89, 20)))
+    knee, bottom = bench.attack_span(current)
+    assert (knee, bottom) == (19, 27)
+    with pytest.raises(MeasureError):
+        bench.attack_span(current[:29])
+    with pytest.raises(MeasureError):
+        bench.attack_span(np.linspace(0.8, 1.2, 40))

@@ -8,6 +8,7 @@ from measure import ngspice
 from measure.ngspice import BenchError
 from measure.spice_data import DataError
 from measure.waveform import MeasureError
+from model.netlist import devices
 
 import test_stability_post as stability_runs
 
@@ -242,3 +243,64 @@ def test_trim_source_drives_each_pin_from_its_bit(tmp_path, code):
     for pin in range(6):
         expected = 1.2 if code >> pin & 1 else 0.0
         assert levels[pin] == pytest.approx(expected, abs=0.01), f"trim{pin} at code {code}"
+
+
+# the kept code from EN
+
+trim_wake = ngspice.bench_module("trim_wake")
+
+
+def wake_data(frequency, ready_at=120e-9, stop=340e-9, vdd=1.2):
+    time = np.arange(0, stop, STEP)
+    ready = np.where(time > ready_at, vdd, 0.0)
+    return {"time": time, "ready": ready, "tank": np.sin(2 * np.pi * frequency * time)}
+
+
+@pytest.mark.parametrize("code, off", [(0, 12), (32, 10), (63, 0), (14, 6)])
+def test_off_sections_follow_the_code(code, off):
+    sections = trim_wake.off_sections(code)
+    assert len(sections) == off
+    assert all(not (code >> int(section[2])) & 1 for section in sections)
+
+
+def test_frequency_after_ready():
+    frequency, ready = trim_wake.after_ready(wake_data(0.9987e9), 1.2, "wake.dat")
+    assert frequency == pytest.approx(0.9987e9, rel=2e-5)
+    assert ready == pytest.approx(120e-9, abs=STEP)
+
+
+def test_frequency_counts_only_the_window_after_ready():
+    data = wake_data(1.0e9)
+    late = data["time"] > 120e-9
+    data["tank"] = np.where(late, np.sin(2 * np.pi * 1.002e9 * data["time"]), np.sin(2 * np.pi * 0.9e9 * data["time"]))
+    frequency, _ = trim_wake.after_ready(data, 1.2, "wake.dat")
+    assert frequency == pytest.approx(1.002e9, rel=2e-5)
+
+
+def test_ready_never_rising_fails():
+    data = wake_data(1.0e9)
+    data["ready"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        trim_wake.after_ready(data, 1.2, "wake.dat")
+
+
+def test_run_ending_inside_the_window_fails():
+    with pytest.raises(MeasureError):
+        trim_wake.after_ready(wake_data(1.0e9, stop=250e-9), 1.2, "wake.dat")
+
+
+def test_missing_tank_fails():
+    data = wake_data(1.0e9)
+    del data["tank"]
+    with pytest.raises(DataError):
+        trim_wake.after_ready(data, 1.2, "wake.dat")
+
+
+def test_oscillator_deck_writes_every_terminal_of_the_bank():
+    post = ngspice.bench_module("post")
+    switches = devices((ROOT / "circuits" / "trim.spice").read_text(), ROOT, "trim", "xdut.xmacro.xtrim", post.BANK_NETS)
+    needed = {net for _, nets in switches for net in nets if net != "0"}
+    deck = (ROOT / "benches" / "oscillator.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata oscillator_bank.dat"))
+    written = set(re.findall(r"v\(([^)]+)\)", line))
+    assert needed <= written, sorted(needed - written)

@@ -27,6 +27,10 @@ low the macro draws at most 2 uA, so the MCU can sleep between bursts.
 
 The trim bank (circuits/trim.spice) hangs on dp, dn, gp and gn beside the
 tank's tuning capacitors and is set by the static code on TRIM5 ... TRIM0.
+The regulator (circuits/regulator.spice) sits between the detector and the
+core: it reads the detector's hold node against taps of its replica divider
+and drives the gate nreg of the tail's regulated part, beside the fixed part
+on nbias.
 
 The oscillator starts from the EN edge. The detector trips once the gate swing
 passes about 0.15 V a side, the qualifier counts 16 divided cycles with det
@@ -162,7 +166,7 @@ and costs up-conversion, a wider pair and more gate capacitance.
 
 The core (pair, tail mirror, switches and the gate-bias divider) is drawn by
 layout/core.py, a gdstk script that `make layout` runs into
-build/gds/core.gds. It measures 49.7 by 22.7 um.
+build/gds/core.gds. It measures 69.3 by 23.8 um (1652 um2).
 
 ![Core layout](doc/core_layout.png)
 
@@ -176,8 +180,12 @@ rows are:
   leave toward the transformer outside the core.
 - The pair, common-centroid as A B B A half devices of 11 fingers, with two
   dummy fingers at each end, its drain and tail tracks on Metal2.
-- The tail mirror in one diffusion row, 24 two-finger tail units with the
-  reference at the centre and a dummy at each end.
+- The tail mirror in one diffusion row: 17 units of the fixed part (gate
+  nbias) and 17 of the regulated part (gate nreg), two fingers each,
+  alternating finger by finger and mirrored about the axis so that each part
+  has its centroid there, with the two references side by side at the centre
+  and a dummy at each end. Each part finger has its own gate contact below the
+  row, on its own track.
 - The switches, and the nine divider units with a dummy at each side.
 
 Substrate-tie rails lie above and below every row and close into a ring, so
@@ -186,8 +194,10 @@ every N+ area outside a well is within a few um of a tie (rule LU.b asks for
 0.39 um on Metal2 to Metal5 keep 0.24 um, and lines past 10 um keep 0.6 um.
 The script derives these spaces from the rule values, and it draws no
 TopMetal2. Wire widths and via counts follow the kit's current-density limits
-(SG13G2 Open Source Process Specification, Section 2.15) for the 1.2 mA of
-the tail.
+(SG13G2 Open Source Process Specification, Section 2.15) for 34 units of
+60 uA (2.04 mA), the largest tail that the IREF range gives, with one side of
+the pair carrying all of it; the vss pin sits on the axis so the ring's two
+halves share the current.
 
 The specification asks for a script of our own that measures LU.b and the
 wide-line spacing. We did not write one, because the same specification also
@@ -207,7 +217,7 @@ the buffer stay schematics with estimated wire loads.
 | VDD | supply | 1.08 to 1.32 V | Supply of every block |
 | VSS | ground | 0 V | Ground and substrate |
 | EN | input | CMOS | High runs the macro, low is power-down. EN must be held low while VDD ramps |
-| IREF | input | 50 uA | Reference current sunk by the macro from the user's own source |
+| IREF | input | 40 to 60 uA, 50 uA nominal | Reference current sunk by the macro from the user's own source |
 | CLKOUT | output | CMOS, 250 MHz | Qualified clock, low before READY and in power-down |
 | READY | output | CMOS | High while CLKOUT is ungated |
 | TRIM5 ... TRIM0 | input | CMOS, static | Frequency trim code, TRIM5 the MSB; 32 (100000) is the untrimmed code and a higher code lowers the frequency. Change it only while EN is low: a change while EN is high moves the frequency at once, with READY still high |
@@ -241,6 +251,7 @@ SIGNOFF PASS is signed off.
     make layout-png     # doc/core_layout.png from the GDS
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
+    make -j6 spread     # the amplitude over five corners, IREF 40, 50, 60 uA and codes 0, 32, 63, into doc/amplitude-spread.md
     make plots          # the datasheet's start-up and phase-noise plots
     make trim-plot      # the datasheet's trim curves from a sign-off run's trim_curve runs
     make sweep-startup  # the model's start-up over supply and temperature

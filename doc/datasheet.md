@@ -18,16 +18,23 @@ CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾
             |<--------- EN to first qualified edge, 103 to 131 ns ---------->|
 ```
 
-1. EN rises. The tail mirror copies IREF 24 times into the pair, and the gate-bias divider raises VB. The mirror
-   gate settles in about 8 ns and VB in about 21 ns at tt (macro bench, tail_settle_ns and vb_settle_ns).
+1. EN rises. The tail mirror copies IREF 17 times into the pair as its fixed part F, and 17 times more as its
+   regulated part R, whose mirror gate the regulator drives; every burst starts with both on. The gate-bias divider
+   raises VB. The mirror gate settles in about 12 ns and VB in about 55 ns at slow_cold with 40 uA (macro bench,
+   tail_settle_ns and vb_settle_ns).
 2. The tank grows from the smallest imbalance (the benches seed it with 1 mV) with a time constant of
    2Q/(w0 (a - 1)), about 2.8 ns at an excess gain a of 2.7, and reaches 90% of its amplitude about 42.5 ns after EN.
-3. The detector is held in reset for its arming delay (about 29 ns at tt), then trips once the gate swing passes
-   about 0.15 V a side. det is a latched level.
+3. As the amplitude nears its target, the regulator's fast path (the attack pair, driven from the detector's hold
+   node against a tap one twenty-fourth of the replica's VGS above the target) turns R away, and has it away a
+   little above the target, so the start does not overshoot into the pair's drain-to-gate limit. The detector is held
+   in reset for its arming delay (about 38 ns at tt), and the regulator's integrator is held at "R on" until then;
+   once armed, the integrator (an OTA onto 0.25 pF) sets R so that the hold node sits at its target tap, 17/24 of
+   the replica's VGS above the replica, and the steady amplitude is about 0.7 to 0.85 V over the corners and the
+   IREF range. The detector trips once the gate swing passes about 0.15 V a side. det is a latched level.
 4. The qualifier synchronises det to the divided clock in two flops and counts 16 consecutive ckdiv cycles with det
    high. A low det restarts the count.
 5. READY rises, and the clock gate passes CLKOUT from the next low phase of ckdiv, so the first pulse is full width.
-6. EN low opens the tail and the divider's top switch and resets the detector, the qualifier, the divider and the
+6. EN low opens the tail and the divider's top switch, resets the regulator's integrator to "R on", and resets the detector, the qualifier, the divider and the
    gate. CLKOUT is low within one divided period (at most 1.0 ns after EN in the runs below).
 
 EN may fall at any time and rise again at once. A burst cut short during start-up or during the count starts again
@@ -40,7 +47,7 @@ from the beginning, and READY never rises early.
 | VDD | supply | 1.08 to 1.32 V | Supply of every block |
 | VSS | ground | 0 V | Ground and substrate |
 | EN | input | CMOS | High runs the macro, low is power-down |
-| IREF | input | 50 to 60 uA | Reference current sunk by the macro from the user's source |
+| IREF | input | 40 to 60 uA | Reference current sunk by the macro from the user's source |
 | CLKOUT | output | CMOS, 250 MHz | Qualified clock, low before READY and in power-down |
 | READY | output | CMOS | High while CLKOUT is ungated |
 | TRIM5 ... TRIM0 | input | CMOS, static | Frequency trim code, TRIM5 the MSB. 32 (100000) is the untrimmed code; a higher code adds capacitance and lowers the frequency. Change it only while EN is low |
@@ -51,7 +58,7 @@ from the beginning, and READY never rises early.
 |---|---|
 | Supply VDD | 1.08 to 1.32 V |
 | Junction temperature | -40 to 85 C |
-| IREF | 50 to 60 uA |
+| IREF | 40 to 60 uA |
 | CLKOUT and READY load | a kit sg13g2_buf_4 input and 50 fF of wire (the benches' load) |
 | EN during power-up | low until VDD is within its range |
 
@@ -95,7 +102,7 @@ or a section names another run.
 | Active power, clock running | | 2.13 mW | | at most 7 mW | extracted |
 | Phase noise at 1 MHz, every term | | -127.4 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
 | Start-up time, model against transistors | 0.6% (fast_hot) | 3.6% | 6.4% (slow_cold) | at most 15% | model and extracted |
-| Core area | | 1129 um2 | | | layout |
+| Core area | | 1652 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own
 supply and temperature (section Frequency trim). The power-down current was 0.362 uA before the trim bank came in;
@@ -269,6 +276,6 @@ the model at tt:
 
 ![Core layout](core_layout.png)
 
-The core (pair, tail mirror, switches and gate-bias divider) measures 49.7 by 22.7 um. The pair is common-centroid
-with dummies, the mirror's reference sits at the centre of the tail array, and the tank's nets leave on Metal5 at the
+The core (pair, tail mirror with its fixed and regulated parts, switches and gate-bias divider) measures 69.3 by 23.8 um. The pair is common-centroid
+with dummies, the tail's fixed and regulated parts alternate finger by finger about the axis with both references at the centre, and the tank's nets leave on Metal5 at the
 top edge. The transformer, the tuning capacitors and the trim bank lie outside the core and are not drawn yet; the bank is a schematic with its wire loads estimated in the top level.
