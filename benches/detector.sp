@@ -36,13 +36,13 @@ xdut gp gn vb ckdiv en enb nbias det hold target limit steer armed detector_supp
 xload det_load det bench_supply 0 sg13g2_buf_1
 
 .control
-save v(det) v(en) v(xdut.hold) v(xdut.reference) i(vdet) v(detector_supply)
+save v(det) v(en) v(hold) v(xdut.reference) i(vdet) v(detector_supply)
 
 * small swing
 tran 5p 200n 0 10p
 meas tran supply_small avg v(detector_supply) from=1n to=4n
 meas tran det_small find v(det) at=168n
-meas tran hold_small find v(xdut.hold) at=190.1n
+meas tran hold_small find v(hold) at=190.1n
 meas tran ref_small find v(xdut.reference) at=190.1n
 let det_small_frac = det_small / supply_small
 print det_small_frac
@@ -55,7 +55,7 @@ reset
 tran 5p 200n 0 10p
 meas tran supply_large avg v(detector_supply) from=1n to=4n
 meas tran det_large find v(det) at=168n
-meas tran hold_large find v(xdut.hold) at=190.1n
+meas tran hold_large find v(hold) at=190.1n
 meas tran ref_large find v(xdut.reference) at=190.1n
 let det_large_frac = det_large / supply_large
 print det_large_frac

@@ -61,6 +61,8 @@ DRIVE_RAMP = 160e-9
 DRIVE_RESISTANCE = 50
 DRIVE_AFTER_ARMING = 15e-9
 KNEE_SHARE = 0.03
+SMOOTH_CYCLES = 4
+ARMED_RUN = 110e-9
 EN_HIGH = "ven en_ramp 0 {vdd}"
 EN_EDGE = f"ven en_ramp 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + EN_RAMP} {{vdd}})"
 
@@ -300,6 +302,11 @@ def regulation_figures(data, period, gate_ratio, steered, drive_start):
     """
     centres, itail = cycle_means(data["time"], data["itail"], period, drive_start, drive_start + DRIVE_RAMP)
     _, ota = cycle_means(data["time"], data["ota"], period, drive_start, drive_start + DRIVE_RAMP)
+    # Averaged again over a divided period (four cycles): at the fast corners
+    # the cycle means carry a ripple of the loop's own, which broke the
+    # steepest fall of the tail current into pieces of a few cycles each.
+    kernel = np.ones(SMOOTH_CYCLES) / SMOOTH_CYCLES
+    centres, itail, ota = (np.convolve(v, kernel, mode="valid") for v in (centres, itail, ota))
     gate = DRIVE_LOW + (DRIVE_HIGH - DRIVE_LOW) * (centres - drive_start) / DRIVE_RAMP
     amplitude = 2 * gate / gate_ratio
     knee, bottom = attack_span(itail)
@@ -539,7 +546,11 @@ def main():
         long_t90 = figures_of(model_data, vdd).t90_ns * 1e-9
 
         # both start-ups are measured over one length of run, which the model sets
-        stop = EN_TIME + max(1.5 * long_t90 + 60e-9, settle + 2 * SETTLE_WINDOW + 5e-9)
+        # The run also lasts ARMED_RUN past the arming: at fast_cold the
+        # transistors' amplitude dips by about 15% once the integrator is
+        # released and comes back over some 50 ns, which the model, settling
+        # at once, does not show (doc/notes/model-amplitude-loop.md).
+        stop = EN_TIME + max(1.5 * long_t90 + 60e-9, settle + 2 * SETTLE_WINDOW + 5e-9, t_arm + ARMED_RUN)
         kept = model_data["time"] <= stop
         model_data = {name: values[kept] for name, values in model_data.items()}
         model = figures_of(model_data, vdd)

@@ -28,11 +28,13 @@ xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vload 0 trim_source code={trim_co
 xclkout_load clkout vload 0 output_load
 xready_load ready vload 0 output_load
 
+* A 20 ps ceiling, 50 points a cycle: the envelope's response is a difference
+* of levels within one run, and the bench's CPU time halves against 10 ps.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(step) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.nreg) v(xdut.xmacro.xregulator.integrator) v(xdut.xmacro.hold) v(xdut.xmacro.target)
-tran 10p 300n 0 10p
+tran 20p 300n 0 20p
 let step = v(step)
 let tank = v(xdut.xmacro.dp) - v(xdut.xmacro.dn)
 let nreg = v(xdut.xmacro.nreg)

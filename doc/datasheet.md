@@ -15,7 +15,7 @@ ckdiv   _______/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\
 READY   ____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
 CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_____________
             |<- start-up ->|<- 2 sync + 16 ckdiv cycles ->|
-            |<--------- EN to first qualified edge, 103 to 131 ns ---------->|
+            |<--------- EN to first qualified edge, 105 to 136 ns ---------->|
 ```
 
 1. EN rises. The tail mirror copies IREF 17 times into the pair as its fixed part F, and 17 times more as its
@@ -23,9 +23,9 @@ CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾
    raises VB. The mirror gate settles in about 12 ns and VB in about 55 ns at slow_cold with 40 uA (macro bench,
    tail_settle_ns and vb_settle_ns).
 2. The tank grows from the smallest imbalance (the benches seed it with 1 mV) with a time constant of
-   2Q/(w0 (a - 1)), about 2.8 ns at an excess gain a of 2.7, and reaches 90% of its amplitude about 42.5 ns after EN.
+   2Q/(w0 (a - 1)), about 2 ns at the start's excess gain a of 3.4 (F + R), and reaches 90% of its amplitude about 35 ns after EN at tt.
 3. As the amplitude nears its target, the regulator's fast path (the attack pair, driven from the detector's hold
-   node against a tap one twenty-fourth of the replica's VGS above the target) turns R away, and has it away a
+   node against a tap two twenty-fourths of the replica's VGS above the target) turns R away, and has it away a
    little above the target, so the start does not overshoot into the pair's drain-to-gate limit. The detector is held
    in reset for its arming delay (about 38 ns at tt), and the regulator's integrator is held at "R on" until then;
    once armed, the integrator (an OTA onto 0.25 pF) sets R so that the hold node sits at its target tap, 17/24 of
@@ -36,6 +36,25 @@ CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾
 5. READY rises, and the clock gate passes CLKOUT from the next low phase of ckdiv, so the first pulse is full width.
 6. EN low opens the tail and the divider's top switch, resets the regulator's integrator to "R on", and resets the detector, the qualifier, the divider and the
    gate. CLKOUT is low within one divided period (at most 1.0 ns after EN in the runs below).
+
+### Amplitude regulation
+
+The tail is a fixed part F of 17 units of IREF and a regulated part R of 17 more. Each burst starts with both on, so
+the excess gain at start is 3.37 at tt, against 2.66 in steady state, where the loop leaves about 1.13 mA of the
+1.7 mA (noise bench, tt, run of @@RUN). Two paths set R. The attack pair compares the detector's hold node with a tap
+at 19/24 of the replica's VGS and cuts R within a few ns as the amplitude passes the target, which bounds the start-up
+overshoot. The integrator, an OTA of DC gain near 50 onto 0.25 pF, is held at "R on" until the detector arms and then
+moves R until the hold node sits at the target tap, 17/24 of the replica's VGS above the replica; its crossover is
+about 13.5 MHz at tt. Because the taps are shares of the followers' VGS, the regulated amplitude tracks the detector's
+own measure over process and temperature, from about 0.69 V at fast_hot to 0.81 V at fast_cold and slow_cold with
+50 uA. Where the fixed part alone gives more than the target (fast_cold with 60 uA and code 0) R stays away and the
+amplitude is F's; where F + R gives less (slow_hot with 40 uA) R stays whole.
+
+The loop's response to a small step of IREF (50 to 55 uA) in steady state has an overshoot of 0.3 to 14.5% and rings
+for 1.7 to 5.7 of its time constants at tt, slow_cold, slow_hot and fast_hot. At fast_cold the attack path holds the
+amplitude with the integrator at the top of its range and settles into a 67 MHz ripple of about 20 mV peak to peak
+(2.5% of the amplitude), so the step's response has no value there; the two stability rows are open
+(signoff/pending, doc/notes/regulation-loop-stability.md).
 
 EN may fall at any time and rise again at once. A burst cut short during start-up or during the count starts again
 from the beginning, and READY never rises early.
@@ -62,14 +81,23 @@ from the beginning, and READY never rises early.
 | CLKOUT and READY load | a kit sg13g2_buf_4 input and 50 fF of wire (the benches' load) |
 | EN during power-up | low until VDD is within its range |
 
-Every binding row holds at IREF 50 uA (the sign-off run below) and at 60 uA, where the IREF range rerun measured it.
-At 40 uA the tank amplitude misses its 0.6 V at slow_cold (0.506 V) and slow_hot (0.523 V), and start-up to 90%
-takes 60.2 and 64.4 ns there, over the 60 ns that the stretch row sets at tt. These IREF figures are
-from `make -j6 iref-range` with the trim bank at code 32, recorded in doc/iref-range.md, with the core extracted. In
-that rerun the power-down bench gave no value at slow_cold and slow_hot at 40 and at 60 uA: READY never rose within
-its 3 us window, because under a 1 ns step ceiling the integration damped the tank's seed. With a 50 ps ceiling the
-same four runs gave 0.0063 uA at slow_cold and 0.019 uA at slow_hot (doc/notes/powerdown-bench-slow-start.md). The sign-off run judges power-down current at fast_hot only.
-At 60 uA and fast_cold the running drain-to-gate peak is already 1.454 V at code 32; code 0 at 60 uA was not run.
+Every binding row holds at IREF 50 uA (the sign-off run below), and the amplitude regulation holds the rows that IREF
+moves over 40 to 60 uA. In the clean-clone CI run of @@RUN, with the core extracted: the tank amplitude at 40 uA is
+0.723 V at slow_cold and 0.658 V at slow_hot (at least 0.6 V), and at 50 uA 0.814 and 0.726 V (at least 0.69 V, 15%
+over the locked row); EN to the first qualified edge at slow_cold with 40 uA is 149.5 ns (at most 300 ns); from 40 to
+60 uA in steady state the amplitude at fast_cold rises 6.4% (at most 10%); and at fast_cold with 60 uA and the wrong
+code 0 the drain-to-gate peak over the whole run is 1.463 V (at most 1.5 V), reached 28 ns after EN in the start-up's
+overshoot. Before the regulation the same 40 uA cases gave 0.506 and 0.523 V, and 60 uA with code 0 drove the pair to
+1.651 V. The spread of the amplitude over the five corners, 40, 50 and 60 uA and codes 0, 32 and 63 is recorded in
+doc/amplitude-spread.md (`make spread`).
+
+Codes 0 and 63 are wrong codes for most dies and do no harm. Code 0 has the least capacitance and the highest tank
+impedance; at fast_cold with 60 uA the fixed part alone (17 units) sets 0.983 V of amplitude there with R turned away,
+and the bank's switches see at most 1.326 V across any terminal pair. Code 63, which an erased trim word reads, has the
+lowest impedance; at slow_hot with 40 uA the macro still starts and qualifies, 148.5 ns from EN to the first edge.
+
+The power-down bench gives a value at every corner with its 50 ps step ceiling (doc/notes/powerdown-bench-slow-start.md);
+the sign-off run judges power-down current at fast_hot only.
 
 The macro has no power-on reset. EN low resets the qualifier, the clock-gate latch, the divider and the detector's
 latch, and precharges the detector's arming capacitor, so EN must be held low while VDD ramps. With EN low through a
@@ -87,26 +115,32 @@ or a section names another run.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Oscillation frequency, untrimmed (code 32) | 0.952 GHz (slow_hot) | 0.995 GHz | 1.043 GHz (fast_cold) | 0.85 to 1.15 GHz | extracted |
-| Oscillation frequency, trimmed at 27 C and 1.2 V | 0.9994 GHz (slow_hot) | 0.9995 GHz | 1.0015 GHz (fast_cold) | | extracted |
-| Differential tank amplitude, peak | 0.645 V (slow_cold) | 0.811 V | | at least 0.6 V at slow | extracted |
+| Oscillation frequency, untrimmed (code 32) | 0.952 GHz (slow_hot) | 0.995 GHz | 1.044 GHz (fast_cold) | 0.85 to 1.15 GHz | extracted |
+| Oscillation frequency, trimmed at 27 C and 1.2 V | 0.9991 GHz (slow_hot) | 0.9995 GHz | 1.0014 GHz (fast_cold) | | extracted |
+| Differential tank amplitude, peak | 0.689 V (fast_hot) | 0.778 V | 0.814 V (slow_cold) | at least 0.6 V | extracted |
+| Same, IREF 40 uA, at slow | 0.658 V (slow_hot) | | 0.723 V (slow_cold) | at least 0.6 V (project) | extracted |
+| Same, IREF 50 uA, at slow | 0.726 V (slow_hot) | | 0.814 V (slow_cold) | at least 0.69 V (project) | extracted |
+| Amplitude change, IREF 40 to 60 uA in steady state | | | 6.4% (fast_cold) | within 10% (project) | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
-| Same, running, at code 32 and code 0 | | | 1.284 and 1.463 V (fast_cold) | at most 1.5 V (project) | extracted |
-| Common-mode loop gain, worst VB termination | | 0.052 | 0.064 (fast_cold) | at most 0.5 | extracted |
-| EN to first qualified CLKOUT edge | 103.4 ns (fast_hot) | 112.6 ns | 130.5 ns (slow_cold) | at most 300 ns | extracted |
-| Same, 8 mismatch samples at tt | 112.6 ns | | 119.6 ns | at most 300 ns | extracted |
+| Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.106 and 1.282 V (fast_cold) | at most 1.5 V (project) | extracted |
+| Same, whole run, IREF 60 uA, code 0 | | | 1.463 V (fast_cold, 28 ns after EN) | at most 1.5 V (project) | extracted |
+| Common-mode loop gain, worst VB termination | | 0.071 | 0.092 (slow_cold) | at most 0.5 | extracted |
+| EN to first qualified CLKOUT edge | 104.7 ns (fast_hot) | 115.8 ns | 135.8 ns (slow_cold) | at most 300 ns | extracted |
+| Same, IREF 40 uA | | | 149.5 ns (slow_cold) | at most 300 ns (project) | extracted |
+| Same, IREF 40 uA, code 63 | | | 148.5 ns (slow_hot) | at most 300 ns (project) | extracted |
+| Same, 8 mismatch samples at tt | 110.9 ns | | 118.8 ns | at most 300 ns | extracted |
 | CLKOUT duty cycle | 49.74% (slow_cold) | 49.99% | 50.29% (fast_hot) | 45 to 55% | extracted |
 | CLKOUT period over tank period | 4.000 | 4.000 | 4.000 | 3.99 to 4.01 | extracted |
-| Start-up to 90% amplitude | | 42.5 ns | 57.0 ns (slow_hot) | at most 60 ns at tt (stretch) | extracted |
-| Power-down current | | | 1.078 uA (fast_hot) | at most 2 uA | extracted |
-| Active power, clock running | | 2.13 mW | | at most 7 mW | extracted |
-| Phase noise at 1 MHz, every term | | -127.4 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
+| Start-up to 90% amplitude | 26.0 ns (fast_cold) | 35.2 ns | 50.3 ns (slow_hot) | at most 60 ns at tt (stretch) | extracted |
+| Power-down current | | | 1.268 uA (fast_hot) | at most 2 uA | extracted |
+| Active power, clock running | | 2.33 mW | | at most 7 mW | extracted |
+| Phase noise at 1 MHz, every term | | -126.7 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
 | Start-up time, model against transistors | 0.6% (fast_hot) | 3.6% | 6.4% (slow_cold) | at most 15% | model and extracted |
 | Core area | | 1652 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own
-supply and temperature (section Frequency trim). The power-down current was 0.362 uA before the trim bank came in;
-the difference is the leakage of the bank's switches and kit cells at fast_hot, since nothing in the bank conducts
+supply and temperature (section Frequency trim). The power-down current was 0.362 uA before the trim bank came in and 1.078 uA with it;
+the regulator and the bank's precharge add their leakage at fast_hot (1.268 uA), since nothing in either conducts
 with EN low.
 
 The common-mode loop gain is the worst over VB, the gate windings' centre tap, terminated with 10 fF to 100 pF. The
@@ -179,30 +213,31 @@ tester's first measurement), then transistor transients of the whole macro at
 k and k + 1 (and one code further where they do not bracket 1.000 GHz), and
 one more at the kept code and the corner's own supply and temperature. The
 slow and fast corners share their process, so they trim to the same code.
-Tank frequency, with the core extracted, from the clean-clone sign-off run of
-commit db4dcf2:
+Tank frequency, with the core extracted and the amplitude regulated, from the
+clean-clone CI run of @@RUN:
 
 | Corner | Untrimmed, code 32 | Code kept (k) | Trimmed error at 1.2 V, 27 C | At the corner's supply and temperature | Drift | Tank amplitude at the kept code |
 |---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 0.995 GHz | 30 (29) | -0.049% | 0.99951 GHz | 0.000% | 0.829 V |
-| slow_cold (1.08 V, -40 C) | 0.953 GHz | 14 (13) | +0.037% | 1.00003 GHz | -0.034% | 0.742 V |
-| slow_hot (1.08 V, 85 C) | 0.952 GHz | 14 (13) | +0.037% | 0.99937 GHz | -0.100% | 0.751 V |
-| fast_cold (1.32 V, -40 C) | 1.043 GHz | 50 (50) | +0.104% | 1.00153 GHz | +0.050% | 0.904 V |
-| fast_hot (1.32 V, 85 C) | 1.042 GHz | 50 (50) | +0.104% | 1.00084 GHz | -0.020% | 0.885 V |
+| tt (1.20 V, 27 C) | 0.995 GHz | 30 (29) | -0.051% | 0.99949 GHz | 0.000% | 0.798 V |
+| slow_cold (1.08 V, -40 C) | 0.953 GHz | 14 (13) | +0.013% | 0.99990 GHz | -0.023% | 0.854 V |
+| slow_hot (1.08 V, 85 C) | 0.952 GHz | 14 (13) | +0.013% | 0.99905 GHz | -0.108% | 0.768 V |
+| fast_cold (1.32 V, -40 C) | 1.044 GHz | 50 (50) | +0.092% | 1.00144 GHz | +0.052% | 0.817 V |
+| fast_hot (1.32 V, 85 C) | 1.042 GHz | 50 (50) | +0.092% | 1.00066 GHz | -0.025% | 0.715 V |
 
 The limits are the project's own: trimmed error within 0.25% (about half of
 the largest step allowed plus the counter's 0.04%), drift within 0.5%, and a tank
 amplitude of at least 0.6 V. Over the five corners the trimmed frequency lies
-within 0.999 to 1.002 GHz, against 0.952 to 1.043 GHz untrimmed. At slow the search
+within 0.999 to 1.002 GHz, against 0.952 to 1.044 GHz untrimmed. At slow the search
 needed its extra step (status "stepped"): codes 13 and 14 both ran above
 1.000 GHz. The transistors run 0.38 to 0.40% above the AC curve at the kept
-code (trim_model_error_pct), which is why the search scales the curve by the
-code-32 transient. The bench took 343 to 579 s of CPU time a corner.
+code (trim_model_error_pct, 0.43 to 0.47% in this run), which is why the search
+scales the curve by the code-32 transient. The bench took 366 to 604 s of CPU
+time a corner.
 
-The curve's other figures from the same run: the largest step is 0.29 to
-0.33%, the curve is monotonic at every corner, the common-mode loop gain at
-codes 0 and 63 is at most 0.079 (slow_cold), and the whole bank's Q at code 32
-and 1 GHz is at least 150 (slow_hot).
+The curve's other figures from the same run: the largest step is 0.28 to
+0.31%, the curve is monotonic at every corner, the common-mode loop gain at
+codes 0 and 63 is at most 0.115 (slow_cold), and the whole bank's Q at code 32
+and 1 GHz is at least 153 (slow_hot).
 
 ### TRIM while EN is high
 
@@ -220,9 +255,12 @@ Change TRIM only while EN is low.
 
 The Verilog-A model (model/startup.va) integrates dA/dt = (w0/2Q)(a(t) - 1)A from the seed, with a(t) following
 the bias after EN through two poles fitted to a transient of the core, and a smooth limiter at the amplitude that the
-tail current and the tank resistance set. Its parameters come from block runs at the same corner. It gives the
-start-up time within 4% of the transistors, but it reads the final amplitude 12 to 19% low at every corner, because
-the limiter takes the tail's dc current while the oscillating pair draws a little more.
+tail current and the tank resistance set. The tail is F plus the share of R that the loop leaves: the integrator, held
+until an arming ramp ends, the steering pair's tanh and the attack's logistic, all in continuous time, with every
+parameter from block runs at the same corner (a DC sweep of the forced integrator node, and a transient with the gates
+driven by a slow amplitude ramp). It gives the start-up time within 5% of the transistors at every corner (run of
+@@RUN). It leaves out the dip of the transistors' amplitude after the arming at the fast corners (about 15% at
+fast_cold for some 50 ns), which comes after t90.
 
 Start-up time to 90% amplitude on the model at typical process (`make sweep-startup`):
 
@@ -238,21 +276,27 @@ Start-up time to 90% amplitude on the model at typical process (`make sweep-star
 
 The estimate sums every source that the noise bench estimates: the pair's
 flicker noise (equation 20), the pair's and the tank's thermal noise
-(equation 21), which together give equation 22, and the tail's noise near
-2 f0, which the seed's expressions leave out because they assume a noiseless
-bias. Each term at 1 MHz, at tt:
+(equation 21), which together give equation 22, the tail's fixed part's noise
+near 2 f0, which the seed's expressions leave out because they assume a
+noiseless bias, and the amplitude loop's two terms: the regulated part's own
+noise (near 2 f0, and at the offset through frequency pushing, less what the
+loop takes out inside its bandwidth), and the detector's and the OTA's noise,
+which the loop turns into tail current inside its 13.5 MHz bandwidth and
+pushing turns into phase. Each term at 1 MHz, at tt:
 
 | Term | At 1 MHz |
 |---|---|
-| Pair flicker, equation 20 | -136.1 dBc/Hz |
-| Pair and tank thermal, equation 21 | -130.4 dBc/Hz |
-| Equation 22, the two above | -129.4 dBc/Hz |
-| Tail near 2 f0 | -131.7 dBc/Hz |
-| Estimate, every term | -127.4 dBc/Hz |
+| Pair flicker, equation 20 | -135.7 dBc/Hz |
+| Pair and tank thermal, equation 21 | -129.9 dBc/Hz |
+| Equation 22, the two above | -128.9 dBc/Hz |
+| Tail near 2 f0 | -132.7 dBc/Hz |
+| Regulated part's noise | -136.6 dBc/Hz |
+| Detector and OTA noise through the loop | -141.4 dBc/Hz |
+| Estimate, every term | -126.7 dBc/Hz |
 
-These are from the noise bench at tt in the clean-clone sign-off run of commit
-db4dcf2 (`bash .ci/run`), with the core extracted and the trim bank at
-code 32; the 1/f^3 corner is 247 kHz and the excess gain 2.71.
+These are from the noise bench at tt in the clean-clone CI run of @@RUN
+(`bash .ci/run`), with the core extracted and the trim bank at code 32; the
+1/f^3 corner is 260 kHz, the steady excess gain 2.66 and the start's 3.37.
 
 Equation 21 is evaluated on the seed's single-ended equivalent (its Figure 3:
 V_tank = V_1 / n, R_T = R_1 + R_2 and C_p of one side), not on the whole
@@ -268,9 +312,9 @@ the model at tt:
 
 | Excess gain a | 1/f^3 corner | Flicker term at 1 MHz | Estimate at 1 MHz |
 |---|---|---|---|
-| 2.0 | 220 kHz | -136.6 dBc/Hz | -127.44 dBc/Hz |
-| 3.0 | 257 kHz | -135.9 dBc/Hz | -127.35 dBc/Hz |
-| 4.0 | 289 kHz | -135.4 dBc/Hz | -127.28 dBc/Hz |
+| 2.0 | 234 kHz | -136.1 dBc/Hz | -126.80 dBc/Hz |
+| 3.0 | 273 kHz | -135.5 dBc/Hz | -126.71 dBc/Hz |
+| 4.0 | 306 kHz | -135.0 dBc/Hz | -126.64 dBc/Hz |
 
 ## Layout
 

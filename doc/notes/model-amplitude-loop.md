@@ -17,3 +17,19 @@ With the gates driven, the tail current rose from 1.475 mA at the foot of the ra
 ## A slow release from the attack
 
 In the model's own tests the loop first stalled at 0.487 V against a target of 0.45 V. The attack alone held the envelope there, and the integrator, released from the supply at a rate proportional to the 37 mV error, needed more than a microsecond to reach the steering pair's range. The circuit shares the hazard, which is why its integrator is held at VB rather than VDD until the detector arms. The model holds the integrator at the level it has at the arming time (from the bias run), and the bench runs both start-ups until the model's envelope moves by less than 1% in 20 ns, not until it reaches its final value.
+
+## A dip after the arming that the model does not show
+
+In the clean-clone CI run of 45e02aa the model bench gave no value at
+fast_cold: the transistors' start-up, run only as long as the model needed
+(about 100 ns), had not settled. Once the detector arms and the integrator is
+released, the transistors' amplitude fell from 0.86 V to 0.69 V and came back
+to 0.80 V over some 50 ns, while the model settled at once near 0.80 V. Both
+start-ups are now run at least 110 ns past the arming, so the transistors'
+final amplitude is read after the dip; the model still leaves the dip out,
+and its t90 comes before it.
+
+The same run gave no value at fast_cold and fast_hot from the attack fit: the
+cycle means of the tail current carry the loop's own ripple there, which broke
+the steepest fall into pieces of four cycles, fewer than a fit needs. The
+cycle means are now averaged again over four cycles (a divided period).
