@@ -313,6 +313,23 @@ plan added A1 to A5, which came in with the regulation.
        and its effect on the figures are in doc/notes/simulation-time.md.
      - The CI time and the sign-off's CPU time of the clean-clone CI run
        named in the README (CI time).
+   * - H2
+     - The amplitude was set open loop by IREF and by the tank's impedance,
+       which grows with the square of the trim code's frequency. With the core
+       extracted it kept only 7.5% of margin at slow_cold with 50 uA
+       (0.645 V), missed at slow_cold and slow_hot with 40 uA (0.506 and
+       0.523 V), and at fast_cold a wrong code 0 with 60 uA drove the pair to
+       1.651 V from drain to gate.
+     - high
+     - Amplitude regulation: the tail in a fixed part F of 17 units and a
+       regulated part R of 17, an integrating OTA loop and a fast attack path
+       from the detector's hold node (circuits/regulator.spice, taps of the
+       detector's replica divider), the two parts interleaved in the drawn
+       core (doc/notes/core-split-tail-layout.md).
+     - Rows amplitude_iref_low, amplitude_margin, drain_gate_peak_iref_high,
+       enable_to_clock_iref_low, erased_code_start, regulation_static,
+       regulation_overshoot and regulation_ringing (clean-clone CI run named in the README: 0.658 V at slow_hot with 40 uA, 0.726 V with 50 uA, 1.463 V at fast_cold with 60 uA and code 0, 5.7% from 40 to 60 uA); the spread in
+       doc/amplitude-spread.md.
    * - H3
      - The power-down bench gave no value at slow_cold even at 50 uA: under
        its 1 ns step ceiling gear integration damped the 1 mV seed faster
@@ -330,7 +347,8 @@ plan added A1 to A5, which came in with the regulation.
      - medium
      - Later work: fewer cells, long-channel devices or a drive whose supply
        is cut with EN low.
-     - powerdown_current at fast_hot; not built yet.
+     - powerdown_current at fast_hot (1.268 uA with the regulator and the
+       precharge, in the run named in the README); the fix is not built yet.
    * - H5
      - EN low grounds the bank's dividers, so after every EN rise the off
        nodes charged to VDD/2 through 0.23 Mohm, and the frequency over the
@@ -341,7 +359,8 @@ plan added A1 to A5, which came in with the regulation.
        divider mid node from a stiff half supply
        (doc/notes/trim-wake-precharge.md).
      - Rows trim_wake_frequency (within 0.02%) and trim_wake_off_nodes (at
-       least -0.05 V) at slow_cold, code 14, from the trim_wake bench.
+       least -0.05 V) at slow_cold, code 14, from the trim_wake bench
+       (+0.0007% and -0.005 V in the run named in the README).
    * - H6
      - The tank's drain impedance at slow stays 2.7% under its 500 ohm, with
        the off-node bias in rppd, whose capacitance to the substrate adds
@@ -350,4 +369,44 @@ plan added A1 to A5, which came in with the regulation.
      - Later work: the off-node bias in rhigh, and the bank's loss by part.
      - tank_drain_impedance at slow_cold and slow_hot, still in
        signoff/pending.
-
+   * - A1
+     - Every burst starts at F + R, so at fast_cold with 60 uA and code 0 the
+       start would overshoot into the stress limit before a slow loop acts.
+     - high
+     - The attack pair, driven from the hold node against the limit tap one
+       twelfth of the replica's VGS above the target, cuts the feed of R and
+       pulls its mirror gate down within a few ns
+       (doc/notes/regulator-attack-fed-r.md).
+     - drain_gate_peak (locked, whole run, fast_cold) and
+       drain_gate_peak_iref_high (60 uA, code 0) (1.321 V, the static peak before EN, and 1.463 V, 28 ns after EN).
+   * - A2
+     - A steering pair driven straight from the hold node has a static loop
+       gain near 1 and leaves the amplitude near where the fixed tail puts it.
+     - high
+     - An OTA of DC gain near 50 integrating onto 0.25 pF sets R so that the
+       hold node sits at the target tap (doc/notes/regulation-loop-stability.md
+       for the five designs of the loop that were run).
+     - regulation_static (+5.7% at fast_cold) and the step rows at every corner
+       (overshoot at most 14.5% and ringing at most 3.4 time constants at slow_cold, slow_hot and fast_hot; 5.7 time constants at tt, and no value at fast_cold from a 67 MHz ripple of the attack path), two of which stay in signoff/pending.
+   * - A3
+     - F + R of 31 units gave too little amplitude at slow with 40 uA, and
+       code 63 lowers the impedance by about 14%.
+     - medium
+     - F and R of 17 units each (34 in all), the wiring drawn for 2.04 mA;
+       code 63 starts and qualifies at slow_hot with 40 uA.
+     - amplitude_iref_low and erased_code_start (0.723 and 0.658 V at 40 uA; code 63 at slow_hot 148.5 ns from EN to clock).
+   * - A4
+     - The start-up model limited at the fixed tail and would settle high
+       under regulation; the target settles after the hold node just after EN.
+     - medium
+     - The integrator is held at "R on" until the detector arms
+       (doc/notes/regulator-hold-switch.md), and the model carries the target,
+       the attack and the integrator in continuous time with its parameters
+       from block runs (doc/notes/model-amplitude-loop.md).
+     - model_startup at every corner (7.5% at worst, fast_cold, in the run named in the README).
+   * - A5
+     - A spread row over 5 corners, 3 currents and 3 codes would cost about
+       120 CPU minutes in CI.
+     - medium
+     - `make spread` outside CI, with its results in doc/amplitude-spread.md.
+     - The CI time and CPU time of the run named in the README (over its 30-minute and 200-CPU-minute aims, in signoff/pending).

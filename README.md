@@ -40,8 +40,9 @@ phase of the divided clock.
 ## Results
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
-signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 83d530e
-(signoff 1.6c, 2026-12-25), which passed CI in 1429 s on 8 cores. In those
+signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 1529412
+(signoff 1.6c, 2026-12-25), which passed CI in 2754 s on 8 cores, over its
+30-minute aim (section CI time). In those
 runs the core is simulated from its extracted layout, and the tank, the trim
 bank, the detector and the buffer from their schematics with estimated wire
 loads, with the qualifier cosimulated from its RTL and the trim code at 32,
@@ -51,30 +52,34 @@ the electrical table and the trim procedure.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.952 and 1.043 GHz | slow_hot, fast_cold | extracted core |
-| Differential tank amplitude, peak | at least 0.6 V | 0.645 V | slow_cold | extracted core |
-| Peak drain-to-gate voltage | at most 1.5 V | 1.321 V | fast_cold | extracted core |
-| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.064 | fast_cold | extracted core |
-| EN to first qualified CLKOUT edge | at most 300 ns | 130.5 ns | slow_cold | extracted core |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 119.6 ns | tt, sample 2 | extracted core |
+| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.952 and 1.044 GHz | slow_hot, fast_cold | extracted core |
+| Differential tank amplitude, peak | at least 0.6 V | 0.689 V | fast_hot | extracted core |
+| Peak drain-to-gate voltage, whole run | at most 1.5 V | 1.321 V | fast_cold | extracted core |
+| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.092 | slow_cold | extracted core |
+| EN to first qualified CLKOUT edge | at most 300 ns | 135.8 ns | slow_cold | extracted core |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 118.8 ns | tt, sample 5 | extracted core |
 | CLKOUT duty cycle | 45 to 55% | 49.74 and 50.29% | slow_cold, fast_hot | extracted core |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.28% | tt, sample 3 | extracted core |
-| Power-down current | at most 2 uA | 1.078 uA | fast_hot | extracted core |
-| Active power | at most 7 mW | 2.13 mW | tt | extracted core |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.24% | tt, sample 3 | extracted core |
+| Power-down current | at most 2 uA | 1.268 uA | fast_hot | extracted core |
+| Active power | at most 7 mW | 2.33 mW | tt | extracted core |
 | CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
-| Model start-up against transistors | at most 15% | 6.4% | slow_cold | model and extracted core |
+| Model start-up against transistors | at most 15% | 7.5% | fast_cold | model and extracted core |
 | Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
 | Qualifier reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
 | Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
-| Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -127.4 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 42.5 ns | tt | extracted core |
+| Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -126.7 dBc/Hz | tt | model estimate |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 35.2 ns | tt | extracted core |
 
-The trim bank costs amplitude at code 32: at slow_cold the tank amplitude was
-0.679 V before the bank (clean-clone run of 63fedac) and is 0.645 V with it.
-The power-down current rose from 0.362 uA to 1.078 uA at fast_hot, the
-leakage of the bank's switches and kit cells; the bank has no static path
-with EN low.
+The amplitude regulation moved the figures that IREF and the trim code set.
+Against the landing before it: the tank amplitude at slow_cold went from
+0.645 to 0.814 V with 50 uA (clean-clone run of 83d530e), and at slow_cold and
+slow_hot with 40 uA from 0.506 and 0.523 V (the IREF range run recorded in
+doc/iref-range.md before this landing) to 0.723 and 0.658 V; EN to clock at
+the worst corner (slow_cold) went from 130.5 to 135.8 ns (83d530e against
+1529412), since the detector arms later and the start is held near the
+target; and the power-down current at fast_hot from 1.078 to 1.268 uA, the
+regulator's and the bank precharge's leakage.
 
 The project adds rows of its own, which the same run measured:
 
@@ -82,84 +87,97 @@ The project adds rows of its own, which the same run measured:
 |---|---|---|---|---|
 | det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 1.4e-5 VDD | fast_hot | schematic |
 | det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 1.0 VDD | slow_hot | schematic |
-| Tank with its bank at code 32, drain impedance per side | 500 to 660 ohm | 486.5 and 590.5 ohm, missed (signoff/pending) | slow_hot, fast_cold | schematic |
+| Tank with its bank at code 32, drain impedance per side | 500 to 660 ohm | 485.9 and 589.8 ohm, missed (signoff/pending) | slow_hot, fast_cold | schematic |
 | Tank with its bank at code 32, mode Q | 17 to 21 | 17.2 and 19.0 | slow_hot, fast_cold | schematic |
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.284 V | fast_cold | extracted core |
-| Running drain-to-gate peak, code 0 | at most 1.5 V | 1.463 V | fast_cold | extracted core |
-| Largest voltage across a bank device's terminals while running, code 0 | at most 1.5 V | 1.007 V | fast_cold | extracted core |
-| Trim curve at code 0 | at least 1.02 GHz | 1.039 GHz | slow_cold | extracted core, AC |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.106 V | fast_cold | extracted core |
+| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.282 V | fast_cold | extracted core |
+| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.326 V | fast_cold | extracted core |
+| Trim curve at code 0 | at least 1.02 GHz | 1.037 GHz | slow_cold | extracted core, AC |
 | Trim curve at code 63 | at most 0.98 GHz | 0.970 GHz | fast_hot | extracted core, AC |
-| Largest step between adjacent codes | at most 0.44% | 0.326% | slow_cold | extracted core, AC |
+| Largest step between adjacent codes | at most 0.44% | 0.313% | slow_cold | extracted core, AC |
 | Trim curve monotonic | 1 | 1 | every corner | extracted core, AC |
-| Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.079 | slow_cold | extracted core |
-| Bank's Q at code 32 and 1 GHz | at least 50 | 150 | slow_hot | schematic |
-| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.103% | fast_cold | extracted core |
-| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.100% | slow_hot | extracted core |
-| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.742 V | slow_cold | extracted core |
-| EN falls during start-up and rises again: EN to clock | at most 300 ns | 132.6 ns | slow_cold | extracted core |
-| EN falls during the count and rises again: EN to clock | at most 300 ns | 133.7 ns | slow_cold | extracted core |
+| Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.115 | slow_cold | extracted core |
+| Bank's Q at code 32 and 1 GHz | at least 50 | 153 | slow_hot | schematic |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.092% | fast_cold | extracted core |
+| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.108% | slow_hot | extracted core |
+| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.715 V | fast_hot | extracted core |
+| Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | +0.0007% | slow_cold, code 14 | extracted core |
+| Kept code from EN: lowest off-node voltage | at least -0.05 V | -0.005 V | slow_cold, code 14 | extracted core |
+| Tank amplitude, IREF 40 uA | at least 0.6 V | 0.658 V | slow_hot | extracted core |
+| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.726 V | slow_hot | extracted core |
+| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.463 V | fast_cold, 28 ns after EN | extracted core |
+| EN to clock, IREF 40 uA | at most 300 ns | 149.5 ns | slow_cold | extracted core |
+| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 148.5 ns | slow_hot | extracted core |
+| Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.7% | fast_cold | extracted core |
+| Step of IREF 50 to 55 uA: overshoot | at most 20% | 13.4% at slow_cold; no value at fast_cold (open) | | extracted core |
+| Same step: ringing, in loop time constants | at most 5 | 5.65 at tt (open); no value at fast_cold (open) | | extracted core |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 134.6 ns | slow_cold | extracted core |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 135.8 ns | slow_cold | extracted core |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
 | EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
-| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.299 V | fast_cold | extracted core |
-| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 133.6 ns | slow_cold | extracted core |
+| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.298 V | fast_cold | extracted core |
+| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 137.8 ns | slow_cold | extracted core |
 | Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted core |
-| VDD ramp with EN low, then EN to clock | at most 300 ns | 113.0 ns | tt | extracted core |
-| Model frequency | 0.85 to 1.15 GHz | 0.952 GHz | slow_hot | model |
-| Core alone, tail current (signoff/core.toml) | 0.8 to 1.4 mA | 0.956 and 1.232 mA | slow_cold, fast_hot | extracted core |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 116.2 ns | tt | extracted core |
+| Model frequency | 0.85 to 1.15 GHz | 0.951 GHz | slow_hot | model |
+| Core alone, both tail parts (signoff/core.toml) | 1.13 to 1.99 mA | 1.333 and 1.727 mA | slow_cold, fast_hot | extracted core |
+| Core alone, fixed part (signoff/core.toml) | 0.59 to 1.01 mA | 0.689 and 0.882 mA | slow_cold, fast_hot | extracted core |
 
-signoff/core.toml passed DRC, LVS and its row in the same run (SIGNOFF PASS).
-signoff/wakeclk.toml ended SIGNOFF OPEN: everything that failed stands in
-signoff/pending. The tank's drain impedance at slow misses its 500 ohm by
-2.7% from the bank's loss, after three recorded attempts
-(doc/notes/tank-impedance-with-bank.md). The planted faults are the layout
+signoff/core.toml passed DRC, LVS and its two rows in the same run (SIGNOFF
+PASS). signoff/wakeclk.toml ended SIGNOFF OPEN: everything that failed stands
+in signoff/pending. The tank's drain impedance at slow misses its 500 ohm by
+2.8% from the bank's loss, after three recorded attempts
+(doc/notes/tank-impedance-with-bank.md). The amplitude loop's step response
+misses at fast_cold, where the attack path holds the amplitude in a 67 MHz
+ripple, and rings for 5.7 time constants at tt, after seven recorded designs
+(doc/notes/regulation-loop-stability.md). The planted faults are the layout
 fault core_mirror_strap_over_dummies (caught by LVS), the circuit faults
 differential_tuning_oversized (caught by the model's frequency row),
-detector_inputs_swapped (caught by detector_trip) and trim_bus_reversed
-(caught by trim_monotonic), and the logic fault qualifier_count_15 (caught by
-the qualifier's bench). differential_tuning_only is no longer caught, because
-the bank's capacitors to VSS now hold the common mode without the fixed
-ones; it stays in as a listed miss
-(doc/notes/fault-differential-tuning-missed.md).
+detector_inputs_swapped (caught by detector_trip), trim_bus_reversed (caught
+by trim_monotonic) and regulator_attack_inputs_swapped (caught by
+regulation_static), and the logic fault qualifier_count_15 (caught by the
+qualifier's bench). differential_tuning_only is no longer caught, because the
+bank's capacitors to VSS now hold the common mode without the fixed ones; it
+stays in as a listed miss (doc/notes/fault-differential-tuning-missed.md).
 
 ## CI time
 
-The clean-clone CI run of 83d530e took 1429 s on 8 cores, of which the
-sign-off's spec runs took 1165 s and its fault runs 247 s. Its ngspice runs
-used 144 CPU minutes in all (trim_search 31, macro 29, oscillator 19, the stop
-bench 16, model 12), so a 2-core machine needs about 72 minutes for them when
-perfectly packed. The landing before it took 3478 s. What changed is in
-doc/notes/simulation-time.md: the whole-macro bench runs one burst, and the
-stop bench checks the later burst after a stop; the benches drive the TRIM
-pins through 1 kohm; ngspice's trtol is back at 7; the power-up bench steps at
-25 ps; and the longest project rows come first, because signoff starts the
-runs in the order of the rows.
+The clean-clone CI run of 1529412 took 2754 s on 8 cores, over its 30-minute
+aim, and its ngspice runs used 287 CPU minutes in all, over the 200 that a
+2-core machine can take inside CI's hard stop (about 144 minutes there when
+perfectly packed). The largest shares are the whole-macro bench (48), the
+trim search (43), the start-up model (40), the oscillator bench (37) and the
+step bench (31). The landing before, 83d530e, took 1429 s and 144 CPU
+minutes: the regulator and the bank's precharge made every whole-macro run
+about half again as costly, and the new rows added some 60 CPU minutes. Both
+aims stand open in signoff/pending; what was tried is in
+doc/notes/simulation-time.md.
 
 ## Excess gain
 
-We run the pair at an excess gain a = g_m1 R_T n (1 - n) near 2.8 at tt. In
-the clean-clone run of db4dcf2, with the trim bank at code 32, the noise bench
-takes g_m1 from .op of the pair and R_T = 1723 ohm, n = 0.498 from an AC run of
-the loaded tank, which gives 2.71, and the stability bench's differential loop
-gain at its zero-phase crossing reads 2.68. Over the corners the model bench
-gives 2.28 (slow_hot) to 3.30 (fast_cold).
+We run the pair at an excess gain a = g_m1 R_T n (1 - n) of 3.37 at the
+start, with both tail parts on, and 2.66 in steady state at tt, where the
+amplitude loop leaves 1.13 mA of the tail (noise bench, clean-clone CI run of
+1529412, R_T = 1674 ohm and n = 0.499 from an AC run of the loaded tank, trim
+code 32).
 
 The lower bound comes from start-up. The seed grows with a time constant of
-2Q/(w0 (a - 1)), about 2.8 ns at a = 2.7 with the loaded mode Q of 15.0, and
-the macro reaches 90% of its amplitude 42.5 ns after EN at tt, inside the
-60 ns stretch. Some 13 time constants of growth follow the bias settling, so
-at a = 2 (4.8 ns) the start-up would take about 25 ns longer, and slow_hot would drop
-towards a = 1.6.
+2Q/(w0 (a - 1)), about 2 ns at a = 3.4 with the loaded mode Q of 14.6, and
+the macro reaches 90% of its amplitude 35.2 ns after EN at tt (50.3 ns at
+slow_hot), inside the 60 ns stretch. The regulation gives the start its higher
+gain and takes it back in steady state, where flicker up-conversion sets the
+upper bound.
 
 The upper bound comes from flicker up-conversion. The model (Phase noise
 analysis in CMOS differential Armstrong oscillator topology, Section 2,
 equations 11 to 22) fixes G_m1 R_T in steady state, so a acts through the
 conduction angle and the dc value of the effective ISF. Swept from a = 2 to 4
-at tt in the same run, the 1/f^3 corner rises from 220 kHz to 289 kHz and the
-flicker term at 1 MHz from -136.6 to -135.4 dBc/Hz, while the thermal term
-stays at -130.4 dBc/Hz. More gain therefore buys start-up time we do not need
+at tt in the same run, the 1/f^3 corner rises from 234 kHz to 306 kHz and the
+flicker term at 1 MHz from -136.1 to -135.0 dBc/Hz, while the thermal term
+stays at -129.9 dBc/Hz. More gain therefore buys start-up time we do not need
 and costs up-conversion, a wider pair and more gate capacitance.
 
 ## Layout of the core

@@ -41,7 +41,7 @@ CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾
 
 The tail is a fixed part F of 17 units of IREF and a regulated part R of 17 more. Each burst starts with both on, so
 the excess gain at start is 3.37 at tt, against 2.66 in steady state, where the loop leaves about 1.13 mA of the
-1.7 mA (noise bench, tt, run of @@RUN). Two paths set R. The attack pair compares the detector's hold node with a tap
+1.7 mA (noise bench, tt, run of 1529412). Two paths set R. The attack pair compares the detector's hold node with a tap
 at 19/24 of the replica's VGS and cuts R within a few ns as the amplitude passes the target, which bounds the start-up
 overshoot. The integrator, an OTA of DC gain near 50 onto 0.25 pF, is held at "R on" until the detector arms and then
 moves R until the hold node sits at the target tap, 17/24 of the replica's VGS above the replica; its crossover is
@@ -50,8 +50,9 @@ own measure over process and temperature, from about 0.69 V at fast_hot to 0.81 
 50 uA. Where the fixed part alone gives more than the target (fast_cold with 60 uA and code 0) R stays away and the
 amplitude is F's; where F + R gives less (slow_hot with 40 uA) R stays whole.
 
-The loop's response to a small step of IREF (50 to 55 uA) in steady state has an overshoot of 0.3 to 14.5% and rings
-for 1.7 to 5.7 of its time constants at tt, slow_cold, slow_hot and fast_hot. At fast_cold the attack path holds the
+The loop's response to a small step of IREF (50 to 55 uA) in steady state has an overshoot of 1.7 to 13.4% and rings
+for 1.5 to 3.1 of its time constants (3.7 to 6.3 ns) at slow_cold, slow_hot and fast_hot, and for 5.65 at tt, over
+the 5 that the row allows. At fast_cold the attack path holds the
 amplitude with the integrator at the top of its range and settles into a 67 MHz ripple of about 20 mV peak to peak
 (2.5% of the amplitude), so the step's response has no value there; the two stability rows are open
 (signoff/pending, doc/notes/regulation-loop-stability.md).
@@ -82,10 +83,10 @@ from the beginning, and READY never rises early.
 | EN during power-up | low until VDD is within its range |
 
 Every binding row holds at IREF 50 uA (the sign-off run below), and the amplitude regulation holds the rows that IREF
-moves over 40 to 60 uA. In the clean-clone CI run of @@RUN, with the core extracted: the tank amplitude at 40 uA is
+moves over 40 to 60 uA. In the clean-clone CI run of 1529412, with the core extracted: the tank amplitude at 40 uA is
 0.723 V at slow_cold and 0.658 V at slow_hot (at least 0.6 V), and at 50 uA 0.814 and 0.726 V (at least 0.69 V, 15%
 over the locked row); EN to the first qualified edge at slow_cold with 40 uA is 149.5 ns (at most 300 ns); from 40 to
-60 uA in steady state the amplitude at fast_cold rises 6.4% (at most 10%); and at fast_cold with 60 uA and the wrong
+60 uA in steady state the amplitude at fast_cold rises 5.7% (at most 10%); and at fast_cold with 60 uA and the wrong
 code 0 the drain-to-gate peak over the whole run is 1.463 V (at most 1.5 V), reached 28 ns after EN in the start-up's
 overshoot. Before the regulation the same 40 uA cases gave 0.506 and 0.523 V, and 60 uA with code 0 drove the pair to
 1.651 V. The spread of the amplitude over the five corners, 40, 50 and 60 uA and codes 0, 32 and 63 is recorded in
@@ -101,7 +102,7 @@ the sign-off run judges power-down current at fast_hot only.
 
 The macro has no power-on reset. EN low resets the qualifier, the clock-gate latch, the divider and the detector's
 latch, and precharges the detector's arming capacitor, so EN must be held low while VDD ramps. With EN low through a
-1 us ramp, the first qualified edge came 113 ns after EN at tt (row powerup_enable_to_clock, run of 83d530e). One run with EN high
+1 us ramp, the first qualified edge came 116 ns after EN at tt (row powerup_enable_to_clock, run of 1529412). One run with EN high
 through the ramp qualified early, with VDD at 0.88 V and the tank at 88% of its amplitude (doc/notes/power-up-with-en-high.md).
 
 ## Electrical characteristics
@@ -110,7 +111,7 @@ Figures are the worst over the five locked corners (tt, slow_cold, slow_hot, fas
 named, with the trim code at 32, the untrimmed code. The source says which netlist made each one. "Extracted" means
 the drawn core from its layout extraction, with the tank, the trim bank, the detector and the buffer as schematics
 with estimated wire loads and the qualifier cosimulated from its RTL. Transistor figures are from the clean-clone
-sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit 83d530e (signoff 1.6c, 2026-12-25), unless a row
+sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit 1529412 (signoff 1.6c, 2026-12-25), unless a row
 or a section names another run.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
@@ -120,7 +121,7 @@ or a section names another run.
 | Differential tank amplitude, peak | 0.689 V (fast_hot) | 0.778 V | 0.814 V (slow_cold) | at least 0.6 V | extracted |
 | Same, IREF 40 uA, at slow | 0.658 V (slow_hot) | | 0.723 V (slow_cold) | at least 0.6 V (project) | extracted |
 | Same, IREF 50 uA, at slow | 0.726 V (slow_hot) | | 0.814 V (slow_cold) | at least 0.69 V (project) | extracted |
-| Amplitude change, IREF 40 to 60 uA in steady state | | | 6.4% (fast_cold) | within 10% (project) | extracted |
+| Amplitude change, IREF 40 to 60 uA in steady state | | | 5.7% (fast_cold) | within 10% (project) | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
 | Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.106 and 1.282 V (fast_cold) | at most 1.5 V (project) | extracted |
 | Same, whole run, IREF 60 uA, code 0 | | | 1.463 V (fast_cold, 28 ns after EN) | at most 1.5 V (project) | extracted |
@@ -135,7 +136,7 @@ or a section names another run.
 | Power-down current | | | 1.268 uA (fast_hot) | at most 2 uA | extracted |
 | Active power, clock running | | 2.33 mW | | at most 7 mW | extracted |
 | Phase noise at 1 MHz, every term | | -126.7 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
-| Start-up time, model against transistors | 0.6% (fast_hot) | 3.6% | 6.4% (slow_cold) | at most 15% | model and extracted |
+| Start-up time, model against transistors | 0.7% (slow_cold) | 6.4% | 7.5% (fast_cold) | at most 15% | model and extracted |
 | Core area | | 1652 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own
@@ -214,7 +215,7 @@ k and k + 1 (and one code further where they do not bracket 1.000 GHz), and
 one more at the kept code and the corner's own supply and temperature. The
 slow and fast corners share their process, so they trim to the same code.
 Tank frequency, with the core extracted and the amplitude regulated, from the
-clean-clone CI run of @@RUN:
+clean-clone CI run of 1529412:
 
 | Corner | Untrimmed, code 32 | Code kept (k) | Trimmed error at 1.2 V, 27 C | At the corner's supply and temperature | Drift | Tank amplitude at the kept code |
 |---|---|---|---|---|---|---|
@@ -258,8 +259,8 @@ the bias after EN through two poles fitted to a transient of the core, and a smo
 tail current and the tank resistance set. The tail is F plus the share of R that the loop leaves: the integrator, held
 until an arming ramp ends, the steering pair's tanh and the attack's logistic, all in continuous time, with every
 parameter from block runs at the same corner (a DC sweep of the forced integrator node, and a transient with the gates
-driven by a slow amplitude ramp). It gives the start-up time within 5% of the transistors at every corner (run of
-@@RUN). It leaves out the dip of the transistors' amplitude after the arming at the fast corners (about 15% at
+driven by a slow amplitude ramp). It gives the start-up time within 7.5% of the transistors at every corner (0.7% at slow_cold to 7.5% at fast_cold) (run of
+1529412). It leaves out the dip of the transistors' amplitude after the arming at the fast corners (about 15% at
 fast_cold for some 50 ns), which comes after t90.
 
 Start-up time to 90% amplitude on the model at typical process (`make sweep-startup`):
@@ -294,7 +295,7 @@ pushing turns into phase. Each term at 1 MHz, at tt:
 | Detector and OTA noise through the loop | -141.4 dBc/Hz |
 | Estimate, every term | -126.7 dBc/Hz |
 
-These are from the noise bench at tt in the clean-clone CI run of @@RUN
+These are from the noise bench at tt in the clean-clone CI run of 1529412
 (`bash .ci/run`), with the core extracted and the trim bank at code 32; the
 1/f^3 corner is 260 kHz, the steady excess gain 2.66 and the start's 3.37.
 

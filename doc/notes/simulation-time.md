@@ -56,3 +56,24 @@ With these fixes the clean-clone CI run of 83d530e took 1429 s on 8 cores,
 and its ngspice runs 144 CPU minutes in all, against 3478 s and about 300 CPU
 minutes before. The longest runs are now trim_search (31 CPU minutes over five
 corners, 7.2 at slow_cold) and the 13 whole-macro runs (29).
+
+## With the amplitude regulation
+
+The clean-clone CI run of 45e02aa, the first with the regulator, the bank's
+precharge and the new rows, took 47 minutes and 288 CPU minutes of ngspice
+(shared tools' runtimes script on its run folder). Every whole-macro run cost
+about half again as much as in 83d530e: an oscillator run at tt took 219 s
+with the precharge alone and 241 s with the regulator as well, four runs at
+once (two working copies, `signoff sim ... oscillator --corner tt`), against
+about 190 s a run in 83d530e, eight at once. Two savings went in: the step
+bench's ceiling from 10 to 20 ps (38 to 31 CPU minutes over its six runs; at
+tt the overshoot read 0.33 and 1.75% and the ringing 5.70 and 5.65 time
+constants, at slow_cold 14.5 and 13.4% and 3.02 and 3.08), and the two
+code-0 stress rows moved onto the 60 uA run of the whole-run stress row,
+which saves one oscillator run (37 against 46 CPU minutes for the bench). The
+model bench grew from 22 to 40 CPU minutes, because its fast corners now run
+to the end and both start-ups run 110 ns past the arming. The run of 1529412
+then took 2754 s and 287 CPU minutes, over both aims; they stay in
+signoff/pending. Not tried: the trim search's 5 ps ceiling (its frequency
+error at 10 ps was -0.13% against a 0.25% row), fewer mismatch samples
+(locked rows), or a smaller macro netlist.

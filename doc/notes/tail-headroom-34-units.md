@@ -2,7 +2,7 @@
 
 The plan asked for the tail's headroom to be measured at about 34 units
 before VB or the tail moved. With 17 fixed and 17 regulated units, the core
-extracted and the trim code at 32, the clean-clone CI run of 45e02aa gave, over
+extracted and the trim code at 32, the clean-clone CI runs of 45e02aa and 1529412 gave, over
 the oscillator bench's steady window (90 to 119 ns) at slow_cold, a tail node
 of 0.301 V mean and 0.181 V at its lowest with 40 uA, and 0.314 V and 0.176 V
 with 50 uA (read from the run's tail vector). The 24-unit tail had a trough
