@@ -37,9 +37,12 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.nbias) v(xdut.xmacro.vb) i(vdd)
 
-* READY, then twelve CLKOUT rising edges
+* READY, then twelve CLKOUT rising edges. A 20 ps ceiling, 50 points a tank
+* cycle: against 10 ps at slow_cold, EN to clock moved from 135.8 to 136.2 ns
+* and duty from 49.74 to 49.78%, and the run took 210 s of CPU against 300 s
+* (doc/notes/simulation-time.md).
 stop when v(ready) > 0.5
-tran 10p 600n 0 10p
+tran 20p 600n 0 20p
 let edges = 0
 while edges < 12
   delete all

@@ -37,8 +37,9 @@ set wr_vecnames
 save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.det) v(xdut.xmacro.ckdiv) i(vdd)
 
 * aborted burst: EN falls 8 ckdiv cycles after det rises, halfway through the count
+* (a 20 ps ceiling, as in the macro and stop benches)
 stop when v(xdut.xmacro.det) > 0.5
-tran 10p 800n 0 10p
+tran 20p 800n 0 20p
 let cycles = 0
 while cycles < 8
   delete all

@@ -34,8 +34,9 @@ set wr_vecnames
 save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.xmacro.det) v(xdut.xmacro.ckdiv) i(vdd)
 
 * final burst: READY, twelve CLKOUT rising edges, then 1 ns so the last one completes
+* (a 20 ps ceiling, as in the macro and stop benches)
 stop when v(ready) > 0.5
-tran 10p 600n 0 10p
+tran 20p 600n 0 20p
 let edges = 0
 while edges < 12
   delete all

@@ -36,9 +36,12 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(clkout) v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) v(xdut.xmacro.det) v(xdut.xmacro.ckdiv) i(vdd)
 
-* READY and twelve CLKOUT rising edges
+* READY and twelve CLKOUT rising edges. A 20 ps ceiling, as in the macro
+* bench: against 10 ps, CLKOUT low after the stop moved from 1.01 to 1.014 ns
+* and the later burst's EN to clock from 137.8 to 138.3 ns at slow_cold, and
+* the ring-down's drain-to-gate peak stayed 1.298 V at fast_cold.
 stop when v(ready) > 0.5
-tran 10p 900n 0 10p
+tran 20p 900n 0 20p
 let edges = 0
 while edges < 12
   delete all

@@ -29,11 +29,16 @@ TRIM_TRANSIENTS = 4
 
 # EN is high at the operating point, so the bias has settled at time zero and
 # the tank stays below 1 pV until the kick. We kick at 2 ns rather than the
-# oscillator deck's 20 ns to save a fifth of every transient. The frequency
-# then settles within 0.01% of a long run's 60 ns after the kick, at tt and at
-# slow_cold, at the trim conditions and at slow_cold's own.
+# oscillator deck's 20 ns to save a fifth of every transient. The kick, 10 mA
+# for 50 ps, leaves some 0.37 V across the tank, about half its steady
+# amplitude, so the growth takes a few cycles rather than 25 ns. At code 32
+# and the trim conditions the mean frequency of the 20 cycles that end 33 ns
+# after the kick is then within 0.005% of a 60 ns run's at slow_cold and at
+# fast_cold, and the settled frequency within 0.001% of a 1 mA kick's
+# (doc/notes/simulation-time.md).
 KICK_TIME = 2e-9
-STOP = KICK_TIME + 60e-9
+KICK_CURRENT = 10e-3
+STOP = KICK_TIME + 33e-9
 
 
 # steady tank of one transient
@@ -57,7 +62,7 @@ def transient(folder, name, code, conditions="", stop=STOP, step=STEP):
     """(frequency in Hz, amplitude in V) of the whole macro at a code, kicked once its bias has settled."""
     loads, dut = ngspice.macro(EN_HIGH, code=code)
     body = loads + f"""
-ikick_dm {dut}.dn {dut}.dp pulse(0 1m {KICK_TIME} 10p 10p 40p)
+ikick_dm {dut}.dn {dut}.dp pulse(0 {KICK_CURRENT} {KICK_TIME} 10p 10p 40p)
 .control
 set wr_singlescale
 set wr_vecnames
