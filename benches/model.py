@@ -52,14 +52,17 @@ INTEGRATOR = "xregulator.integrator"
 INTEGRATOR_CAPACITOR = "c.xregulator.xcint.c1"
 ARMED = "armed"
 
-# Gate drive of the regulation run: low while the detector arms and for a
-# while after, then a slow ramp through the target and past the attack's end,
-# in gate peak a side.
+# Gate drive of the regulation run, which starts from the operating point with
+# EN high and the detector armed: low for a while, so the hold node charges to
+# the low level, then a slow ramp through the target and past the attack's end,
+# in gate peak a side. The gates are driven and the tank does not oscillate of
+# itself, so the run steps at 20 ps, 50 points a cycle.
 DRIVE_LOW = 0.12
 DRIVE_HIGH = 0.64
 DRIVE_RAMP = 160e-9
 DRIVE_RESISTANCE = 50
-DRIVE_AFTER_ARMING = 15e-9
+DRIVE_START = 15e-9
+REGULATION_STEP = 20e-12
 KNEE_SHARE = 0.03
 SMOOTH_CYCLES = 4
 ARMED_RUN = 110e-9
@@ -246,10 +249,10 @@ def gain_exponent(current, gm):
     return min(exponent, 1.0)
 
 
-def regulation(folder, f0, force, drive_start):
+def regulation(folder, f0, force, drive_start, vdd):
     """Tail current and the OTA's current into the forced integrator node, gates driven by a slow amplitude ramp."""
     stop = drive_start + DRIVE_RAMP + 10e-9
-    loads, dut = ngspice.macro(EN_EDGE, tank_gates=("gpt", "gnt"), logic=ngspice.QUALIFIER_HELD)
+    loads, dut = ngspice.macro(EN_HIGH, tank_gates=("gpt", "gnt"), logic=ngspice.QUALIFIER_HELD)
     drive = (f"({DRIVE_LOW} + {DRIVE_HIGH - DRIVE_LOW} * min(max((time - {drive_start}) / {DRIVE_RAMP}, 0), 1))"
              f" * sin({2 * np.pi * f0} * time)")
     body = loads + f"""
@@ -261,18 +264,21 @@ rgn gn_source gn {DRIVE_RESISTANCE}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(gp) v(gn) i(vforce) i(l.{dut}.xtank.ldp) i(l.{dut}.xtank.ldn)
-tran {STEP} {stop} 0 {STEP}
-let en = v(en)
+save v({dut}.{ARMED}) v(gp) v(gn) i(vforce) i(l.{dut}.xtank.ldp) i(l.{dut}.xtank.ldn)
+tran {REGULATION_STEP} {stop} 0 {REGULATION_STEP}
+let armed = v({dut}.{ARMED})
 let gate = (v(gp) - v(gn)) / 2
 let itail = {TAIL.format(dut=dut)}
 let ota = i(vforce)
-wrdata regulation.dat en gate itail ota
+wrdata regulation.dat armed gate itail ota
 .endc
 """
     simulate(folder, "regulation", body)
     data = read_wrdata(folder / "regulation.dat")
-    return {name: vector(data, name) for name in ("time", "en", "gate", "itail", "ota")}
+    values = {name: vector(data, name) for name in ("time", "armed", "gate", "itail", "ota")}
+    if not float(np.min(values["armed"])) > 0.5 * vdd:
+        raise MeasureError("the detector is not armed through the whole regulation run")
+    return values
 
 
 def cycle_means(time, value, period, start, stop):
@@ -521,9 +527,9 @@ def main():
         # the OTA's PMOS output still has headroom; near VDD it could only sink.
         force = steer_center
         steered = 0.5 * (1 + np.tanh((force - steer_center) / steer_width))
-        drive_start = EN_TIME + t_arm + DRIVE_AFTER_ARMING
-        drive = regulation_figures(regulation(folder, tank["f0"], force, drive_start), 1.0 / tank["f0"], gate_ratio,
-                                   steered, drive_start)
+        drive_start = DRIVE_START
+        drive = regulation_figures(regulation(folder, tank["f0"], force, drive_start, vdd), 1.0 / tank["f0"],
+                                   gate_ratio, steered, drive_start)
         sink = saturation_current(drive["ota_slope"], drive["top"] - drive["target"], -drive["ota_high"])
 
         # The model's tail share and excess gain are both taken against the

@@ -35,9 +35,13 @@ OFFSET_HZ = phase_noise.REPORT_OFFSET_HZ
 EN_HIGH = "ven en_ramp 0 {vdd}"
 
 # The loop settles within a few of its time constants after the start, so
-# the steady swing is taken late.
-SWING_RUN = 300e-9
-SWING_STEP = 5e-12
+# the steady swing is taken late. The kick, 10 mA for 50 ps, leaves the tank
+# near half its amplitude (as in the trim search), so the start takes a few
+# cycles. The swing's fundamentals need no finer step than 10 ps, 100 points
+# a cycle; the phase noise's frequency terms come from the AC runs.
+SWING_RUN = 200e-9
+SWING_STEP = 10e-12
+SWING_KICK = 10e-3
 
 # the regulator's nets, as the macro names them
 INTEGRATOR = "xregulator.integrator"
@@ -362,7 +366,7 @@ def swing(folder, f0):
     the tail's mean current, the regulated mirror's gate and the integrator node."""
     loads, dut = ngspice.macro(EN_HIGH)
     body = loads + f"""
-ikick {dut}.dn {dut}.dp pulse(0 1m 1n 10p 10p 40p)
+ikick {dut}.dn {dut}.dp pulse(0 {SWING_KICK} 1n 10p 10p 40p)
 .control
 set wr_singlescale
 set wr_vecnames

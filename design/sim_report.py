@@ -107,6 +107,7 @@ def spread(logs, out):
         "|---|---|---|---|---|",
     ]
     missing = []
+    cases = []
     for corner in SPREAD_CORNERS:
         for iref in SPREAD_IREF:
             cells = []
@@ -117,7 +118,14 @@ def spread(logs, out):
                     missing.append(f"{corner}, {iref} uA, code {code}: {why if figures is None else 'a figure is missing'}")
                     continue
                 cells.append(" / ".join(figures[name] for name in SPREAD_FIGURES))
+                cases.append((float(figures["tank_amplitude_v"]), float(figures["vdg_peak_v"]), corner, iref, code))
             lines.append(f"| {corner} | {iref} uA | " + " | ".join(cells) + " |")
+    if cases:
+        low = min(cases)
+        high = max(cases, key=lambda case: case[1])
+        lines += ["", f"The lowest amplitude is {low[0]:.4g} V ({low[2]}, {low[3]} uA, code {low[4]}), against the "
+                  f"tank amplitude's 0.6 V, and the highest drain-to-gate peak {high[1]:.4g} V ({high[2]}, {high[3]} uA, "
+                  f"code {high[4]}), against 1.5 V."]
     if missing:
         lines += ["", "Runs that gave no value:", ""] + [f"- {item}" for item in missing]
     out.write_text("\n".join(lines).rstrip() + "\n")

@@ -77,3 +77,84 @@ then took 2754 s and 287 CPU minutes, over both aims; they stay in
 signoff/pending. Not tried: the trim search's 5 ps ceiling (its frequency
 error at 10 ps was -0.13% against a 0.25% row), fewer mismatch samples
 (locked rows), or a smaller macro netlist.
+
+## Step ceilings and the trim search's kick
+
+ngspice's `rusage all` on pairs of runs of one deck started together, so both
+saw the same load, showed where a whole-macro step goes: about 3 Newton
+iterations a time point at 5 and 10 ps and about 4 at 20 ps, with no rejected
+points below 20 ps. reltol 1e-3 in place of 1e-4 took 3.0 in place of 3.1
+iterations a point and 10% less time on a trim-search transient, so the
+tolerance stays. The ceilings were then raised where a bench's figures do not
+hang on gear's frequency error (-0.033% at 5 ps, -0.13% at 10 ps, -0.52% at
+20 ps, from the method's own characteristic equation; the numerical damping
+at 20 ps is a Q near 1000, against the tank's 15):
+
+1. Macro and mode benches from 10 to 20 ps. Macro at slow_cold: 300 s to
+   210 s of CPU for one run; EN to clock 135.8 to 136.2 ns (40 uA: 149.5 to
+   150.0 ns), duty 49.74 to 49.78%. Stop bench: CLKOUT low after the stop
+   1.01 to 1.014 ns and the later burst's EN to clock 137.8 to 138.3 ns at
+   slow_cold, the ring-down's drain-to-gate peak 1.298 V at fast_cold both
+   ways.
+2. Oscillator bench from 5 to 10 ps: 390 s to 248 s at slow_hot; amplitude
+   0.7259 to 0.7251 V there, frequency 0.95214 to 0.95129 GHz (the -0.09%
+   that the step predicts), whole-run drain-to-gate peak at fast_cold with
+   60 uA and code 0 1.463 to 1.461 V. The trim rows time the tank in their own
+   benches at 5 ps, so the frequency row, 0.85 to 1.15 GHz, is the only one
+   that reads this bench's frequency.
+3. Trim search: the kick from 1 to 10 mA for 50 ps, which leaves the tank
+   near half its amplitude, and the transients stopped 33 ns after it in
+   place of 60. The frequency of the last 20 cycles at code 32 was within
+   0.005% of a 60 ns run's at slow_cold and fast_cold, and the 10 mA kick's
+   settled frequency within 0.001% of the 1 mA kick's. A whole trim search at
+   slow_cold with 40 ns: 724 s to 532 s of CPU, the same code (14), trimmed
+   error +0.0129 to +0.0151%, drift -0.0226 to -0.0202%, amplitude 0.854 to
+   0.858 V.
+4. Not kept: the model bench at 20 ps. At fast_cold it took 610 s against
+   624 s, and the transistors' start-up moved from 25.99 to 26.56 ns, which
+   took the model's error from 7.5 to 9.5%.
+
+The runs were single `signoff sim` runs and copies of their decks, on this
+machine with six to ten other runs beside them. The macro and oscillator
+times are of pairs that ran at the same time; the trim search's and the
+model's were run some minutes apart, under loads that differed by a few runs,
+so they are rougher.
+
+The clean-clone CI run of 6a0f305, the first with items 1 to 3, took 2841 s
+and 269 CPU minutes of ngspice: the spec runs 2218 s, at 7.3 cores busy on
+average, and the planted faults 598 s after them, most of it the start-up
+model's whole bench at slow_hot for the tank fault, whose row is a model
+figure. Per-run CPU times moved by up to a third between this run and that
+of 1529412 with no change to the deck (the macro runs took 185 s on average
+at 20 ps against 190 s at 10 ps), so the counts of time points and Newton
+iterations above are the firmer measure of what a change saves.
+
+Where a step goes, from `rusage all` on a trim-search transient at slow_cold
+(3 iterations a point, 149 s): 86% is the devices' load, and the LU factor
+and solve take under a tenth. The same deck with every rppd replaced by an
+ideal resistor took 130 s, and with the trim bank removed 83 s. The bank's
+179 MOS instances and 63 rppd resistors are thus some 44% of every
+whole-macro step. Its drive (84 MOS, in eighteen kit cells and the
+precharge gates) is the part that can shrink without touching the tank.
+
+Two more changes on the same footing:
+
+5. The noise bench's swing run at 10 ps for 200 ns, with the trim search's
+   10 mA kick, in place of 5 ps for 300 ns: 677 s to 342 s at tt. The phase
+   noise at 1 MHz moved from -126.738 to -126.733 dBc/Hz, the steady excess
+   gain from 2.664 to 2.667, and the loop's crossover, taken at the swing's
+   integrator level, from 13.5 to 13.1 MHz.
+6. The model bench's regulation run from the operating point with EN high,
+   where the detector is armed (the run checks it), and at a 20 ps ceiling:
+   23,239 to 14,882 time points at fast_cold. The target moved from 0.8137
+   to 0.8167 V, the attack's ends from 0.6708 and 0.8309 to 0.6713 and
+   0.8334 V, and the start-up error stayed 7.508%. The slew figure, an
+   extrapolation to the OTA's saturation, moved from 279 to 180 V/us and
+   did not move the start-up.
+
+Not kept: the step bench from the operating point with the same kick, the
+step at 100 ns and the run stopped at 250 ns. The loop had not settled by the
+step: at tt the response gave no value (16.4 mV against a ripple of 3.7 mV
+before the step), the overshoot at slow_cold went from 13.4 to 20.6%, and the
+static change with 40 to 60 uA read 19.3% there, against 4.4% at fast_cold.
+The bench keeps its EN edge, its step at 150 ns and its 300 ns.
