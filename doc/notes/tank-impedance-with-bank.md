@@ -44,3 +44,26 @@ with the kept design's figure, 486.5 ohm at slow_hot; the best figure of a
 design that kept the trim rows met was 493.9 ohm, with the first bank, whose
 code 0 broke the running drain-to-gate limit. The locked rows that the impedance serves hold: the tank amplitude
 at slow is judged by the oscillator bench at code 32.
+
+## The off-node bias in rhigh (design review of the trim landing, H6)
+
+rhigh has about five times rppd's sheet resistance, so a bias resistor of the
+same value has a fifth of the area and of the capacitance to the substrate.
+Three lengths were tried on the kept bank, every other size unchanged, each a
+`signoff sim signoff/wakeclk.toml tank --corner slow_hot,slow_cold` run of a
+working copy (schematic tank and bank):
+
+1. 76.5 um, about 0.23 Mohm as before: 495.2 ohm at slow_hot and 499.4 ohm at
+   slow_cold, mode Q 17.31.
+2. 40 um, about 0.12 Mohm: 488.3 and 494.5 ohm. The conductance costs more
+   than the capacitance saves, as with rppd.
+3. 153 um, about 0.45 Mohm: 496.7 and 499.7 ohm, mode Q 17.42.
+
+None meets 500 ohm at slow_hot. The third also moves the trim curve, because
+the bias resistors' capacitance is part of each off section's capacitance
+and the bit weights were sized with it: the curve was no longer monotonic at
+any corner, its largest step read 0.445% at slow_cold (at most 0.44), and code
+0 rose from 1.037 to 1.050 GHz at slow_hot and from 1.127 to 1.141 GHz at
+fast_cold (trim_curve at the five corners). rhigh therefore needs the bank's
+capacitors and the fixed tuning sized again, and code 0's stress checked at
+the new top; that is not done, and the bank keeps rppd.
