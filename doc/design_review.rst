@@ -10,8 +10,9 @@ netlists and the waveforms of a clean-clone sign-off run, added F1 to F5. A
 review of the frequency-trim plan added T1 to T5, and a review of the drawn
 core, the model and the logic added G1 to G7; both came in with the trim.
 A review of the trim landing added H1 to H6: H1, the time that CI takes,
-closed with the trim, H2, H3 and H5 close with the amplitude regulation, and
-H4 and H6 come with the drawn trim bank. A review of the amplitude regulation
+closed with the trim and opened again with the amplitude regulation, H2, H3
+and H5 close with the regulation, and H4 and H6 come with the drawn trim
+bank. A review of the amplitude regulation
 plan added A1 to A5, which came in with the regulation.
 
 .. list-table::
@@ -309,10 +310,17 @@ plan added A1 to A5, which came in with the regulation.
      - One burst in the macro bench, with the later burst after a stop moved
        to the stop bench under rows of its own; TRIM driven through 1 kohm
        from the code source; trtol set back to 7; the power-up ceiling at
-       25 ps; the project rows ordered longest first. Each step's CPU time
-       and its effect on the figures are in doc/notes/simulation-time.md.
+       25 ps; the project rows ordered longest first. With the regulation
+       every whole-macro run grew by about half, and the macro and mode
+       benches went to a 20 ps ceiling, the oscillator bench to 10 ps, the
+       trim search's transients to a harder kick and 33 ns, the noise
+       bench's swing run to 10 ps and 200 ns, and the model's regulation run
+       to a start from the operating point. Each step's CPU time and its
+       effect on the figures are in doc/notes/simulation-time.md, with the
+       profile that puts some 44% of every whole-macro step in the trim bank.
      - The CI time and the sign-off's CPU time of the clean-clone CI run
-       named in the README (CI time).
+       named in the README (CI time). Both are still over their aims there,
+       and stand in signoff/pending.
    * - H2
      - The amplitude was set open loop by IREF and by the tank's impedance,
        which grows with the square of the trim code's frequency. With the core
@@ -328,7 +336,7 @@ plan added A1 to A5, which came in with the regulation.
        core (doc/notes/core-split-tail-layout.md).
      - Rows amplitude_iref_low, amplitude_margin, drain_gate_peak_iref_high,
        enable_to_clock_iref_low, erased_code_start, regulation_static,
-       regulation_overshoot and regulation_ringing (clean-clone CI run named in the README: 0.658 V at slow_hot with 40 uA, 0.726 V with 50 uA, 1.463 V at fast_cold with 60 uA and code 0, 5.7% from 40 to 60 uA); the spread in
+       regulation_overshoot and regulation_ringing (clean-clone CI run named in the README: 0.657 V at slow_hot with 40 uA, 0.725 V with 50 uA, 1.461 V at fast_cold with 60 uA and code 0, 5.7% from 40 to 60 uA); the spread in
        doc/amplitude-spread.md.
    * - H3
      - The power-down bench gave no value at slow_cold even at 50 uA: under
@@ -345,8 +353,12 @@ plan added A1 to A5, which came in with the regulation.
      - The bank's eighteen drive cells leak about 0.7 uA at fast_hot with
        EN low.
      - medium
-     - Later work: fewer cells, long-channel devices or a drive whose supply
-       is cut with EN low.
+     - Later work. A DC run of the bank alone shows that most of the leak is
+       the gate oxide of the on switches, which hold VDD on their gates with
+       EN low, not the cells. A first drive that gates the switches with EN
+       gave 0.542 uA at fast_hot but slowed the start at slow_cold, because
+       the switch gates rose 12 to 15 ns after EN; it was not kept
+       (doc/notes/trim-drive-leakage.md).
      - powerdown_current at fast_hot (1.268 uA with the regulator and the
        precharge, in the run named in the README); the fix is not built yet.
    * - H5
@@ -360,13 +372,17 @@ plan added A1 to A5, which came in with the regulation.
        (doc/notes/trim-wake-precharge.md).
      - Rows trim_wake_frequency (within 0.02%) and trim_wake_off_nodes (at
        least -0.05 V) at slow_cold, code 14, from the trim_wake bench
-       (+0.0007% and -0.005 V in the run named in the README).
+       (-0.002% and -0.005 V in the run named in the README).
    * - H6
      - The tank's drain impedance at slow stays 2.7% under its 500 ohm, with
        the off-node bias in rppd, whose capacitance to the substrate adds
        loss.
      - low
-     - Later work: the off-node bias in rhigh, and the bank's loss by part.
+     - Later work. rhigh at three lengths gave at best 496.7 ohm at
+       slow_hot, and moved the bit weights enough to break the trim curve's
+       monotonic row, so the bank needs sizing again around it
+       (doc/notes/tank-impedance-with-bank.md). The bank's loss by part is
+       not printed yet.
      - tank_drain_impedance at slow_cold and slow_hot, still in
        signoff/pending.
    * - A1
@@ -378,7 +394,7 @@ plan added A1 to A5, which came in with the regulation.
        pulls its mirror gate down within a few ns
        (doc/notes/regulator-attack-fed-r.md).
      - drain_gate_peak (locked, whole run, fast_cold) and
-       drain_gate_peak_iref_high (60 uA, code 0) (1.321 V, the static peak before EN, and 1.463 V, 28 ns after EN).
+       drain_gate_peak_iref_high (60 uA, code 0) (1.321 V, the static peak before EN, and 1.461 V, 28 ns after EN).
    * - A2
      - A steering pair driven straight from the hold node has a static loop
        gain near 1 and leaves the amplitude near where the fixed tail puts it.
@@ -394,7 +410,7 @@ plan added A1 to A5, which came in with the regulation.
      - medium
      - F and R of 17 units each (34 in all), the wiring drawn for 2.04 mA;
        code 63 starts and qualifies at slow_hot with 40 uA.
-     - amplitude_iref_low and erased_code_start (0.723 and 0.658 V at 40 uA; code 63 at slow_hot 148.5 ns from EN to clock).
+     - amplitude_iref_low and erased_code_start (0.722 and 0.657 V at 40 uA; code 63 at slow_hot 150.0 ns from EN to clock).
    * - A4
      - The start-up model limited at the fixed tail and would settle high
        under regulation; the target settles after the hold node just after EN.

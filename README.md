@@ -40,8 +40,8 @@ phase of the divided clock.
 ## Results
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
-signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 1529412
-(signoff 1.6c, 2026-12-25), which passed CI in 2754 s on 8 cores, over its
+signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 4ce5594
+(signoff 1.6c, 2026-12-25), which passed CI in 2763 s on 8 cores, over its
 30-minute aim (section CI time). In those
 runs the core is simulated from its extracted layout, and the tank, the trim
 bank, the detector and the buffer from their schematics with estimated wire
@@ -52,16 +52,16 @@ the electrical table and the trim procedure.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.952 and 1.044 GHz | slow_hot, fast_cold | extracted core |
-| Differential tank amplitude, peak | at least 0.6 V | 0.689 V | fast_hot | extracted core |
+| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.951 and 1.043 GHz | slow_hot, fast_cold | extracted core |
+| Differential tank amplitude, peak | at least 0.6 V | 0.691 V | fast_hot | extracted core |
 | Peak drain-to-gate voltage, whole run | at most 1.5 V | 1.321 V | fast_cold | extracted core |
 | Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.092 | slow_cold | extracted core |
-| EN to first qualified CLKOUT edge | at most 300 ns | 135.8 ns | slow_cold | extracted core |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 118.8 ns | tt, sample 5 | extracted core |
-| CLKOUT duty cycle | 45 to 55% | 49.74 and 50.29% | slow_cold, fast_hot | extracted core |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.24% | tt, sample 3 | extracted core |
+| EN to first qualified CLKOUT edge | at most 300 ns | 136.2 ns | slow_cold | extracted core |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 119.1 ns | tt, sample 5 | extracted core |
+| CLKOUT duty cycle | 45 to 55% | 49.78 and 50.29% | slow_cold, fast_hot | extracted core |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.28% | tt, sample 3 | extracted core |
 | Power-down current | at most 2 uA | 1.268 uA | fast_hot | extracted core |
-| Active power | at most 7 mW | 2.33 mW | tt | extracted core |
+| Active power | at most 7 mW | 2.34 mW | tt | extracted core |
 | CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
 | Model start-up against transistors | at most 15% | 7.5% | fast_cold | model and extracted core |
 | Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
@@ -69,15 +69,15 @@ the electrical table and the trim procedure.
 | Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
 | Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
 | Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -126.7 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 35.2 ns | tt | extracted core |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 35.3 ns | tt | extracted core |
 
 The amplitude regulation moved the figures that IREF and the trim code set.
 Against the landing before it: the tank amplitude at slow_cold went from
-0.645 to 0.814 V with 50 uA (clean-clone run of 83d530e), and at slow_cold and
+0.645 to 0.813 V with 50 uA (clean-clone run of 83d530e), and at slow_cold and
 slow_hot with 40 uA from 0.506 and 0.523 V (the IREF range run recorded in
-doc/iref-range.md before this landing) to 0.723 and 0.658 V; EN to clock at
-the worst corner (slow_cold) went from 130.5 to 135.8 ns (83d530e against
-1529412), since the detector arms later and the start is held near the
+doc/iref-range.md before this landing) to 0.722 and 0.657 V; EN to clock at
+the worst corner (slow_cold) went from 130.5 to 136.2 ns (83d530e against
+4ce5594), since the detector arms later and the start is held near the
 target; and the power-down current at fast_hot from 1.078 to 1.268 uA, the
 regulator's and the bank precharge's leakage.
 
@@ -92,34 +92,34 @@ The project adds rows of its own, which the same run measured:
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.106 V | fast_cold | extracted core |
-| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.282 V | fast_cold | extracted core |
-| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.326 V | fast_cold | extracted core |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.105 V | fast_cold | extracted core |
+| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.280 V | fast_cold | extracted core |
+| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.327 V | fast_cold | extracted core |
 | Trim curve at code 0 | at least 1.02 GHz | 1.037 GHz | slow_cold | extracted core, AC |
 | Trim curve at code 63 | at most 0.98 GHz | 0.970 GHz | fast_hot | extracted core, AC |
 | Largest step between adjacent codes | at most 0.44% | 0.313% | slow_cold | extracted core, AC |
 | Trim curve monotonic | 1 | 1 | every corner | extracted core, AC |
 | Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.115 | slow_cold | extracted core |
 | Bank's Q at code 32 and 1 GHz | at least 50 | 153 | slow_hot | schematic |
-| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.092% | fast_cold | extracted core |
-| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.108% | slow_hot | extracted core |
-| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.715 V | fast_hot | extracted core |
-| Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | +0.0007% | slow_cold, code 14 | extracted core |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.097% | fast_cold | extracted core |
+| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.106% | slow_hot | extracted core |
+| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.719 V | fast_hot | extracted core |
+| Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | -0.002% | slow_cold, code 14 | extracted core |
 | Kept code from EN: lowest off-node voltage | at least -0.05 V | -0.005 V | slow_cold, code 14 | extracted core |
-| Tank amplitude, IREF 40 uA | at least 0.6 V | 0.658 V | slow_hot | extracted core |
-| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.726 V | slow_hot | extracted core |
-| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.463 V | fast_cold, 28 ns after EN | extracted core |
-| EN to clock, IREF 40 uA | at most 300 ns | 149.5 ns | slow_cold | extracted core |
-| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 148.5 ns | slow_hot | extracted core |
+| Tank amplitude, IREF 40 uA | at least 0.6 V | 0.657 V | slow_hot | extracted core |
+| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.725 V | slow_hot | extracted core |
+| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.461 V | fast_cold, 28 ns after EN | extracted core |
+| EN to clock, IREF 40 uA | at most 300 ns | 150.0 ns | slow_cold | extracted core |
+| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 150.0 ns | slow_hot | extracted core |
 | Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.7% | fast_cold | extracted core |
 | Step of IREF 50 to 55 uA: overshoot | at most 20% | 13.4% at slow_cold; no value at fast_cold (open) | | extracted core |
 | Same step: ringing, in loop time constants | at most 5 | 5.65 at tt (open); no value at fast_cold (open) | | extracted core |
-| EN falls during start-up and rises again: EN to clock | at most 300 ns | 134.6 ns | slow_cold | extracted core |
-| EN falls during the count and rises again: EN to clock | at most 300 ns | 135.8 ns | slow_cold | extracted core |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 135.0 ns | slow_cold | extracted core |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 136.3 ns | slow_cold | extracted core |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
-| EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.01 ns | slow_cold | extracted core |
+| EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.014 ns | slow_cold | extracted core |
 | Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.298 V | fast_cold | extracted core |
-| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 137.8 ns | slow_cold | extracted core |
+| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 138.3 ns | slow_cold | extracted core |
 | Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted core |
 | VDD ramp with EN low, then EN to clock | at most 300 ns | 116.2 ns | tt | extracted core |
 | Model frequency | 0.85 to 1.15 GHz | 0.951 GHz | slow_hot | model |
@@ -145,28 +145,33 @@ stays in as a listed miss (doc/notes/fault-differential-tuning-missed.md).
 
 ## CI time
 
-The clean-clone CI run of 1529412 took 2754 s on 8 cores, over its 30-minute
-aim, and its ngspice runs used 287 CPU minutes in all, over the 200 that a
-2-core machine can take inside CI's hard stop (about 144 minutes there when
-perfectly packed). The largest shares are the whole-macro bench (48), the
-trim search (43), the start-up model (40), the oscillator bench (37) and the
-step bench (31). The landing before, 83d530e, took 1429 s and 144 CPU
-minutes: the regulator and the bank's precharge made every whole-macro run
-about half again as costly, and the new rows added some 60 CPU minutes. Both
-aims stand open in signoff/pending; what was tried is in
-doc/notes/simulation-time.md.
+The clean-clone CI run of 4ce5594 took 2763 s on 8 cores, over its 30-minute
+aim, and its ngspice runs used 288 CPU minutes in all (shared tools' runtimes
+script), over the 200 that a 2-core machine can take inside CI's hard stop.
+The spec runs took 2269 s and the planted faults 455 s after them. The
+largest shares are the whole-macro bench (54), the start-up model (47), the
+step bench (36), the trim search (33) and the oscillator bench (29). This
+session's changes (step ceilings, a harder kick and shorter runs in the trim
+search and the noise bench, the model's regulation run from the operating
+point) cut the time points of those benches by a third to two thirds, measured
+one bench at a time, and the faults' phase from 598 to 455 s, but the
+per-run CPU times of this machine moved by as much between runs of unchanged
+decks, and the total stayed near 270 to 290 CPU minutes over the runs of
+1529412, 6a0f305 and 4ce5594. A profile puts some 44% of every whole-macro
+step in the trim bank. Both aims stand open in signoff/pending; what was tried
+is in doc/notes/simulation-time.md.
 
 ## Excess gain
 
 We run the pair at an excess gain a = g_m1 R_T n (1 - n) of 3.37 at the
-start, with both tail parts on, and 2.66 in steady state at tt, where the
-amplitude loop leaves 1.13 mA of the tail (noise bench, clean-clone CI run of
-1529412, R_T = 1674 ohm and n = 0.499 from an AC run of the loaded tank, trim
+start, with both tail parts on, and 2.67 in steady state at tt, where the
+amplitude loop leaves 1.14 mA of the tail (noise bench, clean-clone CI run of
+4ce5594, R_T = 1674 ohm and n = 0.499 from an AC run of the loaded tank, trim
 code 32).
 
 The lower bound comes from start-up. The seed grows with a time constant of
 2Q/(w0 (a - 1)), about 2 ns at a = 3.4 with the loaded mode Q of 14.6, and
-the macro reaches 90% of its amplitude 35.2 ns after EN at tt (50.3 ns at
+the macro reaches 90% of its amplitude 35.3 ns after EN at tt (51.0 ns at
 slow_hot), inside the 60 ns stretch. The regulation gives the start its higher
 gain and takes it back in steady state, where flicker up-conversion sets the
 upper bound.

@@ -158,3 +158,14 @@ step: at tt the response gave no value (16.4 mV against a ripple of 3.7 mV
 before the step), the overshoot at slow_cold went from 13.4 to 20.6%, and the
 static change with 40 to 60 uA read 19.3% there, against 4.4% at fast_cold.
 The bench keeps its EN edge, its step at 150 ns and its 300 ns.
+
+The clean-clone CI run of 4ce5594, with items 5 and 6 as well, took 2763 s
+and 288 CPU minutes: the spec runs 2269 s and the faults 455 s, the tank
+fault's model bench now the shorter by its regulation run. Its runs of
+unchanged decks took more CPU than the same decks in the run of 6a0f305 (the
+macro runs 216 s on average against 185 s, the detector bench 4.6 against 1.9
+minutes), so the two runs' totals cannot show items 5 and 6. Both aims stay
+open. The next cuts are in the circuit the benches simulate rather than in
+the benches: the trim bank's drive and bias (design review of the trim
+landing, H4 and H6), whose first drive was not kept
+(doc/notes/trim-drive-leakage.md).
