@@ -56,7 +56,8 @@ ARMED = "armed"
 # EN high and the detector armed: low for a while, so the hold node charges to
 # the low level, then a slow ramp through the target and past the attack's end,
 # in gate peak a side. The gates are driven and the tank does not oscillate of
-# itself, so the run steps at 20 ps, 50 points a cycle.
+# itself, so the run's ceiling is 20 ps; the error control takes steps near
+# 10 ps through most of it.
 DRIVE_LOW = 0.12
 DRIVE_HIGH = 0.64
 DRIVE_RAMP = 160e-9
