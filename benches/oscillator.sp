@@ -62,8 +62,8 @@ save v(xdut.xmacro.xtrim.pg4) v(xdut.xmacro.xtrim.pg5)
 * the amplitude loop's nets, for reading its waveforms
 save v(xdut.xmacro.nreg) v(xdut.xmacro.xregulator.integrator) v(xdut.xmacro.hold) v(xdut.xmacro.target) v(xdut.xmacro.limit)
 * A 10 ps ceiling, 100 points a cycle. Gear's frequency error is then -0.13%
-* (-0.033% at 5 ps), far inside the frequency row; the trim rows time the
-* tank in their own benches at 5 ps. Against 5 ps at slow_hot the amplitude
+* (-0.033% at 5 ps), far inside the frequency row; the trim search times the
+* tank at 5 ps, and the wake bench compares two runs at one step. Against 5 ps at slow_hot the amplitude
 * moved from 0.7259 to 0.7251 V, and at fast_cold with 60 uA and code 0 the
 * whole-run drain-to-gate peak from 1.463 to 1.461 V; the run took 248 s of
 * CPU against 390 s at slow_hot.

@@ -99,9 +99,9 @@ at 20 ps is a Q near 1000, against the tank's 15):
 2. Oscillator bench from 5 to 10 ps: 390 s to 248 s at slow_hot; amplitude
    0.7259 to 0.7251 V there, frequency 0.95214 to 0.95129 GHz (the -0.09%
    that the step predicts), whole-run drain-to-gate peak at fast_cold with
-   60 uA and code 0 1.463 to 1.461 V. The trim rows time the tank in their own
-   benches at 5 ps, so the frequency row, 0.85 to 1.15 GHz, is the only one
-   that reads this bench's frequency.
+   60 uA and code 0 1.463 to 1.461 V. The trim search times the tank at 5 ps
+   and the wake bench compares two runs at one step, so the frequency row,
+   0.85 to 1.15 GHz, is the only one that reads this bench's frequency.
 3. Trim search: the kick from 1 to 10 mA for 50 ps, which leaves the tank
    near half its amplitude, and the transients stopped 33 ns after it in
    place of 60. The frequency of the last 20 cycles at code 32 was within
