@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,11 +27,16 @@ def spiceinit(folder, extra_osdi=()):
 
 
 def bench_folder(extra_osdi=()):
-    """The run folder that signoff gives a command bench, with its .spiceinit and the kit cells it places."""
+    """The run folder that signoff gives a command bench, with its .spiceinit, the kit cells it places and the qualifier."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, extra_osdi)
     stdcells(folder)
+    # ngspice lowercases the deck's sim_args, so the cosimulated qualifier is
+    # copied in and named without a path, which a clone's folder may not allow
+    if not QUALIFIER.exists():
+        raise BenchError(f"{QUALIFIER} is missing (make logic)")
+    shutil.copyfile(QUALIFIER, folder / QUALIFIER_COPY)
     return folder
 
 
@@ -55,6 +61,8 @@ def simulate(folder, bench, name, body, conditions=""):
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
         raise BenchError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
+    if re.search(r"unable to open input file", output, re.I):
+        raise BenchError(f"the cosimulated qualifier did not load in {name}, see {folder / (name + '.log')}")
     return result.stdout
 
 
@@ -100,7 +108,8 @@ def off_corner(vdd=None, temp=None):
 # cosimulated Icarus run can't be restarted for a second analysis.
 QUALIFIER_HELD = ('.model qualifier_logic d_genlut (rise_delay=[20p 20p] fall_delay=[20p 20p] '
                   'input_load=[1f 1f 1f] table_values="0000000000000000")')
-QUALIFIER_COSIM = f'.model qualifier_logic d_cosim simulation="ivlng" sim_args=["{QUALIFIER}"] delay=200p'
+QUALIFIER_COPY = "qualifier.vvp"
+QUALIFIER_COSIM = f'.model qualifier_logic d_cosim simulation="ivlng" sim_args=["./{QUALIFIER_COPY}"] delay=200p'
 
 
 def macro(en_source, gates=("gp", "gn"), code="{trim_code}", tank_gates=None, extra="", logic=QUALIFIER_COSIM):
