@@ -158,7 +158,8 @@ one bench at a time, and the faults' phase from 598 to 455 s, but the
 per-run CPU times of this machine moved by as much between runs of unchanged
 decks, and the total stayed near 270 to 290 CPU minutes over the runs of
 1529412, 6a0f305 and 4ce5594. A profile puts some 44% of every whole-macro
-step in the trim bank. Both aims stand open in signoff/pending; what was tried
+step in the trim bank. The last clean-clone CI run, of 89b063c with the same decks, took 2343 s and
+235 CPU minutes. Both aims stand open in signoff/pending; what was tried
 is in doc/notes/simulation-time.md.
 
 ## Excess gain
