@@ -27,8 +27,9 @@ $(BUILD)/qualifier.vvp: $(RTL)
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: deps
-	@mkdir -p $(BUILD)/gds
+	@mkdir -p $(BUILD)/gds $(BUILD)/extracted
 	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
+	$(PYTHON) layout/extract.py $(BUILD)/gds/core.gds core circuits/core.spice $(BUILD)/extracted/core.spice
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/gds/core.gds doc/core_layout.png

@@ -568,7 +568,7 @@ def main():
     except (KeyError, ValueError, BenchError, DataError, MeasureError, NetlistError) as failure:
         sys.exit(f"model: {failure}")
 
-    print(f"note: pair g_m1 {g_m1 * 1e3:.4g} mS, g_ds {g_ds * 1e3:.4g} mS and {side_current * 1e3:.4g} mA a side over {len(fingers)} fingers, "
+    print(f"note: pair g_m1 {g_m1 * 1e3:.4g} mS, g_ds {g_ds * 1e3:.4g} mS and {side_current * 1e3:.4g} mA a side in {len(fingers)} instances, "
           f"tail {op_tail * 1e3:.4g} mA at the operating point")
     print(f"note: loaded tank f0 {tank['f0'] / 1e9:.4g} GHz, Q {tank['quality']:.3g}, R_T {tank['R_T']:.4g} ohm, "
           f"n {tank['n']:.3f}, excess gain {tank['loop_gain']:.3g}")

@@ -464,6 +464,11 @@ vias(2, 0, pair_tail_pad, *TAIL_VIAS)
 vias(2, 0, mirror_tail_pad, *TAIL_VIAS)
 metal(3, -tail_m3 / 2, mirror_tail_pad - pad_half, tail_m3 / 2, pair_tail_pad + pad_half)
 
+# The benches probe the tail by name, and an extraction that names nets from
+# labels needs one on it. Text alone, so it is no port.
+top.add(gdstk.Label("tail", (0, (mirror_tail_pad + pair_tail_pad) / 2), layer=TEXT[3][0],
+                    texttype=TEXT[3][1]))
+
 # Row: switches and divider. The rppd units sit 0.31 um (EXTBlock to pSD)
 # below the rail's pSD, and the finger rows 1 um above their bodies.
 

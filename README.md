@@ -190,7 +190,12 @@ and costs up-conversion, a wider pair and more gate capacitance.
 
 The core (pair, tail mirror, switches and the gate-bias divider) is drawn by
 layout/core.py, a gdstk script that `make layout` runs into
-build/gds/core.gds. It measures 69.3 by 23.8 um (1652 um2).
+build/gds/core.gds. It measures 69.3 by 23.8 um (1652 um2). `make layout`
+then extracts it with Magic into build/extracted/core.spice
+(layout/extract.py), with the parallel fingers merged into one device each,
+and the macro's benches simulate that netlist. signoff checks that it matches
+the schematic, and signoff/core.toml still judges the core on signoff's own
+extraction.
 
 ![Core layout](doc/core_layout.png)
 
@@ -271,7 +276,7 @@ SIGNOFF PASS is signed off.
 
     make sim            # the whole macro at tt, one burst from EN, with its figures
     make check          # pytest, then signoff run on each configuration in signoff/
-    make layout         # build/gds/core.gds from layout/core.py
+    make layout         # build/gds/core.gds from layout/core.py, and its extraction
     make layout-png     # doc/core_layout.png from the GDS
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
@@ -300,7 +305,7 @@ sizes derived from them.
 | measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures), the benches' ngspice runs, and the trim curve and the tester's search |
 | model/ | The Verilog-A start-up model, its netlist helpers and sweep, and the phase-noise expressions |
 | design/ | gm/ID tables, sizing, and the crossing corners' configuration and report |
-| layout/ | The core's gdstk script and its PNG renderer |
+| layout/ | The core's gdstk script, the extraction for simulation and the PNG renderer |
 | signoff/ | The configurations of the macro and of the drawn core, the copied locked limits and the pending list |
 | tests/ | pytest, with tests/cases/ (inputs we wrote) and tests/faults/ (planted faults) |
 | doc/ | The datasheet, the design review table, the crossings and IREF runs, the plots and notes on each design failure |

@@ -169,3 +169,40 @@ open. The next cuts are in the circuit the benches simulate rather than in
 the benches: the trim bank's drive and bias (design review of the trim
 landing, H4 and H6), whose first drive was not kept
 (doc/notes/trim-drive-leakage.md).
+
+## Merged fingers in the core's extraction
+
+The extraction that signoff makes of the core lists every finger as its own
+device: 134 MOS instances, of which the pair's two sides are 22 each and the
+tail's two parts 34 each, for 13 distinct devices. Each instance costs a full
+PSP evaluation at every Newton iteration. `make layout` now also extracts the
+core with Magic and ext2spice's `merge conservative`, which writes each group
+of parallel fingers as one instance with M set (layout/extract.py), and
+signoff/wakeclk.toml names that netlist as the core's extraction
+(`extracted`). signoff checks that it matches the schematic. The wiring is
+capacitance only, so the fingers share their nets exactly and the node
+capacitances are the same to the last digit (142.4 fF in all). The merged
+device takes one finger's source and drain areas, so the outer strip at each
+row end loses some 0.3 um2 of junction.
+
+The kit's models take M as a multiplier of the whole device. Their Vt and
+mobility mismatch scale with 1/sqrt(M W L), as for the separate fingers, but
+the width and length mismatch (4 and 2 nm sigma) is drawn once for the merged
+device, as for one device of many fingers, where separate fingers would
+average it. For the pair's 22 fingers of 0.13 um that is about 1.5% of
+current a sigma against 0.3%, so the mismatch rows now see the core's
+mismatch somewhat larger than before, never smaller.
+
+`signoff sim signoff/wakeclk.toml BENCH --corner C --samples 0`, against the
+same rows of the clean-clone CI run of 89b063c:
+
+| Bench, corner | CPU before | CPU after | Figure before | Figure after |
+|---|---|---|---|---|
+| oscillator, tt (three runs) | 164, 162, 165 s | 127, 124, 127 s | 0.99376 GHz, 0.7776 V | 0.99379 GHz, 0.7776 V |
+| noise, tt | 242 s | 188 s | -126.733 dBc/Hz | -126.732 dBc/Hz |
+| model, fast_cold | 492 s | 364 s | 7.508% | 7.497% |
+
+The oscillator's "before" runs were made beside the "after" runs of a first
+version, at the same load; the other "before" figures come from the CI run,
+under a different load. The first working netlists failed in two ways, which
+doc/notes/extraction-pre-layout.md records.
