@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/qualifier.sv rtl/qualifier_cosim.sv
 LOGIC := $(BUILD)/qualifier.vvp
 
-.PHONY: all deps logic tables sim check test signoff crossings iref-range spread plots clean
+.PHONY: all deps logic tables sim check test signoff crossings iref-range spread plots bank-loss clean
 
 all: logic
 
@@ -122,6 +122,10 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/startup.va
 	@mkdir -p $(BUILD)
 	$(OPENVAF) $< -o $@
+
+# The trim bank's loss by part at resonance, slow_hot and code 32
+bank-loss: deps
+	$(SIGNOFF) sim signoff/wakeclk.toml bank_loss --corner slow_hot --samples 0 --out $(BUILD)/bank_loss
 
 sweep-startup: deps layout model
 	$(PYTHON) model/sweep_startup.py $(BUILD)/sweep_startup

@@ -67,3 +67,28 @@ any corner, its largest step read 0.445% at slow_cold (at most 0.44), and code
 fast_cold (trim_curve at the five corners). rhigh therefore needs the bank's
 capacitors and the fixed tuning sized again, and code 0's stress checked at
 the new top; that is not done, and the bank keeps rppd.
+
+## Where the bank's loss goes
+
+benches/bank_loss.py (`make bank-loss`) runs the tank bench's circuit at
+resonance, takes every bank device's terminal voltages there, and weights
+them with the device's own admittance matrix at its operating point, from an
+AC run of a copy of the device alone. At slow_hot and code 32, with the kept
+bank (rppd bias, schematic tank and bank), the bank takes 3.98% of the power
+put into the drains:
+
+| Part | Share of the loss | Drain impedance with the part lossless |
+|---|---|---|
+| Switches on | 2.39% | 497.8 ohm |
+| Bias resistors | 1.53% | 493.4 ohm |
+| Capacitors (the MIM's series resistance) | 0.056% | 486.2 ohm |
+| Switches off | 0.006% | 485.9 ohm |
+| Precharge switches | 0.0007% | 485.9 ohm |
+| The whole bank | 3.98% | 506.0 ohm |
+
+The drain impedance is 485.9 ohm, as the tank bench reads it, so the other
+96% of the loss is the tank's own. The row needs 2.8% of the loss removed,
+more than either the switches or the bias resistors carry alone, so no
+change of the bias resistors can meet it; the on switches would have to lose
+about half of their loss as well, at the cost of off capacitance that the
+trim range sets (attempt 1 above).
