@@ -284,6 +284,7 @@ SIGNOFF PASS is signed off.
     make plots          # the datasheet's start-up and phase-noise plots
     make trim-plot      # the datasheet's trim curves from a sign-off run's trim_curve runs
     make sweep-startup  # the model's start-up over supply and temperature
+    make bank-loss      # the trim bank's loss by part at resonance, slow_hot, code 32
     make logic-bench    # the qualifier's bench and reset test
     make flow           # the qualifier through the stock OpenROAD flow
 

@@ -74,7 +74,7 @@ benches/bank_loss.py (`make bank-loss`) runs the tank bench's circuit at
 resonance, takes every bank device's terminal voltages there, and weights
 them with the device's own admittance matrix at its operating point, from an
 AC run of a copy of the device alone. At slow_hot and code 32, with the kept
-bank (rppd bias, schematic tank and bank), the bank takes 3.98% of the power
+bank (rppd bias, schematic tank and bank, run of 7d13ca0), the bank takes 3.98% of the power
 put into the drains:
 
 | Part | Share of the loss | Drain impedance with the part lossless |
