@@ -59,6 +59,11 @@ save v(xdut.xmacro.xtrim.mid1) v(xdut.xmacro.xtrim.mid2) v(xdut.xmacro.xtrim.mid
 save v(xdut.xmacro.xtrim.mid4) v(xdut.xmacro.xtrim.mid5) v(xdut.xmacro.xtrim.pg0)
 save v(xdut.xmacro.xtrim.pg1) v(xdut.xmacro.xtrim.pg2) v(xdut.xmacro.xtrim.pg3)
 save v(xdut.xmacro.xtrim.pg4) v(xdut.xmacro.xtrim.pg5)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.xmacro.xtrim.en_b) v(xdut.xmacro.xtrim.rail)
+save v(xdut.xmacro.xtrim.xdrive0.tb_n) v(xdut.xmacro.xtrim.xdrive1.tb_n) v(xdut.xmacro.xtrim.xdrive2.tb_n)
+save v(xdut.xmacro.xtrim.xdrive3.tb_n) v(xdut.xmacro.xtrim.xdrive4.tb_n) v(xdut.xmacro.xtrim.xdrive5.tb_n)
+save v(xdut.xmacro.xtrim.xdrive0.high) v(xdut.xmacro.xtrim.xdrive1.high) v(xdut.xmacro.xtrim.xdrive2.high)
+save v(xdut.xmacro.xtrim.xdrive3.high) v(xdut.xmacro.xtrim.xdrive4.high) v(xdut.xmacro.xtrim.xdrive5.high)
 * the amplitude loop's nets, for reading its waveforms
 save v(xdut.xmacro.nreg) v(xdut.xmacro.xregulator.integrator) v(xdut.xmacro.hold) v(xdut.xmacro.target) v(xdut.xmacro.limit)
 * A 10 ps ceiling, 100 points a cycle. Gear's frequency error is then -0.13%
@@ -76,7 +81,7 @@ let tail = v(xdut.xmacro.xcore.tail)
 let nbias = v(xdut.xmacro.nbias)
 let nbias_copy = v(xdut.xmacro.xdetector.nbias_f)
 wrdata oscillator.dat en tank vdg_p vdg_n tail nbias nbias_copy
-wrdata oscillator_bank.dat v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) v(xdut.xmacro.xtrim.xd0.vp) v(xdut.xmacro.xtrim.xd0.vn) v(xdut.xmacro.xtrim.xd0.ap) v(xdut.xmacro.xtrim.xd0.an) v(xdut.xmacro.xtrim.xd1.vp) v(xdut.xmacro.xtrim.xd1.vn) v(xdut.xmacro.xtrim.xd1.ap) v(xdut.xmacro.xtrim.xd1.an) v(xdut.xmacro.xtrim.xd2.vp) v(xdut.xmacro.xtrim.xd2.vn) v(xdut.xmacro.xtrim.xd2.ap) v(xdut.xmacro.xtrim.xd2.an) v(xdut.xmacro.xtrim.xd3.vp) v(xdut.xmacro.xtrim.xd3.vn) v(xdut.xmacro.xtrim.xd3.ap) v(xdut.xmacro.xtrim.xd3.an) v(xdut.xmacro.xtrim.xd4.vp) v(xdut.xmacro.xtrim.xd4.vn) v(xdut.xmacro.xtrim.xd4.ap) v(xdut.xmacro.xtrim.xd4.an) v(xdut.xmacro.xtrim.xd5.vp) v(xdut.xmacro.xtrim.xd5.vn) v(xdut.xmacro.xtrim.xd5.ap) v(xdut.xmacro.xtrim.xd5.an) v(xdut.xmacro.xtrim.xg0.vp) v(xdut.xmacro.xtrim.xg0.vn) v(xdut.xmacro.xtrim.xg0.ap) v(xdut.xmacro.xtrim.xg0.an) v(xdut.xmacro.xtrim.xg1.vp) v(xdut.xmacro.xtrim.xg1.vn) v(xdut.xmacro.xtrim.xg1.ap) v(xdut.xmacro.xtrim.xg1.an) v(xdut.xmacro.xtrim.xg2.vp) v(xdut.xmacro.xtrim.xg2.vn) v(xdut.xmacro.xtrim.xg2.ap) v(xdut.xmacro.xtrim.xg2.an) v(xdut.xmacro.xtrim.xg3.vp) v(xdut.xmacro.xtrim.xg3.vn) v(xdut.xmacro.xtrim.xg3.ap) v(xdut.xmacro.xtrim.xg3.an) v(xdut.xmacro.xtrim.xg4.vp) v(xdut.xmacro.xtrim.xg4.vn) v(xdut.xmacro.xtrim.xg4.ap) v(xdut.xmacro.xtrim.xg4.an) v(xdut.xmacro.xtrim.xg5.vp) v(xdut.xmacro.xtrim.xg5.vn) v(xdut.xmacro.xtrim.xg5.ap) v(xdut.xmacro.xtrim.xg5.an) v(xdut.xmacro.xtrim.tb0) v(xdut.xmacro.xtrim.tb1) v(xdut.xmacro.xtrim.tb2) v(xdut.xmacro.xtrim.tb3) v(xdut.xmacro.xtrim.tb4) v(xdut.xmacro.xtrim.tb5) v(vdd) v(xdut.xmacro.eni) v(xdut.xmacro.xtrim.pre) v(xdut.xmacro.xtrim.pre_b) v(xdut.xmacro.xtrim.late_b) v(xdut.xmacro.xtrim.delayed) v(xdut.xmacro.xtrim.stack) v(xdut.xmacro.xtrim.half) v(xdut.xmacro.xtrim.half_top) v(xdut.xmacro.xtrim.half_bottom) v(xdut.xmacro.xtrim.mid0) v(xdut.xmacro.xtrim.mid1) v(xdut.xmacro.xtrim.mid2) v(xdut.xmacro.xtrim.mid3) v(xdut.xmacro.xtrim.mid4) v(xdut.xmacro.xtrim.mid5) v(xdut.xmacro.xtrim.pg0) v(xdut.xmacro.xtrim.pg1) v(xdut.xmacro.xtrim.pg2) v(xdut.xmacro.xtrim.pg3) v(xdut.xmacro.xtrim.pg4) v(xdut.xmacro.xtrim.pg5)
+wrdata oscillator_bank.dat v(xdut.xmacro.dp) v(xdut.xmacro.dn) v(xdut.gp) v(xdut.gn) v(xdut.xmacro.xtrim.xd0.vp) v(xdut.xmacro.xtrim.xd0.vn) v(xdut.xmacro.xtrim.xd0.ap) v(xdut.xmacro.xtrim.xd0.an) v(xdut.xmacro.xtrim.xd1.vp) v(xdut.xmacro.xtrim.xd1.vn) v(xdut.xmacro.xtrim.xd1.ap) v(xdut.xmacro.xtrim.xd1.an) v(xdut.xmacro.xtrim.xd2.vp) v(xdut.xmacro.xtrim.xd2.vn) v(xdut.xmacro.xtrim.xd2.ap) v(xdut.xmacro.xtrim.xd2.an) v(xdut.xmacro.xtrim.xd3.vp) v(xdut.xmacro.xtrim.xd3.vn) v(xdut.xmacro.xtrim.xd3.ap) v(xdut.xmacro.xtrim.xd3.an) v(xdut.xmacro.xtrim.xd4.vp) v(xdut.xmacro.xtrim.xd4.vn) v(xdut.xmacro.xtrim.xd4.ap) v(xdut.xmacro.xtrim.xd4.an) v(xdut.xmacro.xtrim.xd5.vp) v(xdut.xmacro.xtrim.xd5.vn) v(xdut.xmacro.xtrim.xd5.ap) v(xdut.xmacro.xtrim.xd5.an) v(xdut.xmacro.xtrim.xg0.vp) v(xdut.xmacro.xtrim.xg0.vn) v(xdut.xmacro.xtrim.xg0.ap) v(xdut.xmacro.xtrim.xg0.an) v(xdut.xmacro.xtrim.xg1.vp) v(xdut.xmacro.xtrim.xg1.vn) v(xdut.xmacro.xtrim.xg1.ap) v(xdut.xmacro.xtrim.xg1.an) v(xdut.xmacro.xtrim.xg2.vp) v(xdut.xmacro.xtrim.xg2.vn) v(xdut.xmacro.xtrim.xg2.ap) v(xdut.xmacro.xtrim.xg2.an) v(xdut.xmacro.xtrim.xg3.vp) v(xdut.xmacro.xtrim.xg3.vn) v(xdut.xmacro.xtrim.xg3.ap) v(xdut.xmacro.xtrim.xg3.an) v(xdut.xmacro.xtrim.xg4.vp) v(xdut.xmacro.xtrim.xg4.vn) v(xdut.xmacro.xtrim.xg4.ap) v(xdut.xmacro.xtrim.xg4.an) v(xdut.xmacro.xtrim.xg5.vp) v(xdut.xmacro.xtrim.xg5.vn) v(xdut.xmacro.xtrim.xg5.ap) v(xdut.xmacro.xtrim.xg5.an) v(xdut.xmacro.xtrim.tb0) v(xdut.xmacro.xtrim.tb1) v(xdut.xmacro.xtrim.tb2) v(xdut.xmacro.xtrim.tb3) v(xdut.xmacro.xtrim.tb4) v(xdut.xmacro.xtrim.tb5) v(vdd) v(xdut.xmacro.eni) v(xdut.xmacro.xtrim.pre) v(xdut.xmacro.xtrim.pre_b) v(xdut.xmacro.xtrim.late_b) v(xdut.xmacro.xtrim.delayed) v(xdut.xmacro.xtrim.stack) v(xdut.xmacro.xtrim.half) v(xdut.xmacro.xtrim.half_top) v(xdut.xmacro.xtrim.half_bottom) v(xdut.xmacro.xtrim.mid0) v(xdut.xmacro.xtrim.mid1) v(xdut.xmacro.xtrim.mid2) v(xdut.xmacro.xtrim.mid3) v(xdut.xmacro.xtrim.mid4) v(xdut.xmacro.xtrim.mid5) v(xdut.xmacro.xtrim.pg0) v(xdut.xmacro.xtrim.pg1) v(xdut.xmacro.xtrim.pg2) v(xdut.xmacro.xtrim.pg3) v(xdut.xmacro.xtrim.pg4) v(xdut.xmacro.xtrim.pg5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.xmacro.xtrim.en_b) v(xdut.xmacro.xtrim.rail) v(xdut.xmacro.xtrim.xdrive0.tb_n) v(xdut.xmacro.xtrim.xdrive1.tb_n) v(xdut.xmacro.xtrim.xdrive2.tb_n) v(xdut.xmacro.xtrim.xdrive3.tb_n) v(xdut.xmacro.xtrim.xdrive4.tb_n) v(xdut.xmacro.xtrim.xdrive5.tb_n) v(xdut.xmacro.xtrim.xdrive0.high) v(xdut.xmacro.xtrim.xdrive1.high) v(xdut.xmacro.xtrim.xdrive2.high) v(xdut.xmacro.xtrim.xdrive3.high) v(xdut.xmacro.xtrim.xdrive4.high) v(xdut.xmacro.xtrim.xdrive5.high)
 wrdata oscillator_loop.dat v(xdut.xmacro.nreg) v(xdut.xmacro.xregulator.integrator) v(xdut.xmacro.hold) v(xdut.xmacro.target) v(xdut.xmacro.limit)
 rusage time
 quit

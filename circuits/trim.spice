@@ -11,16 +11,22 @@
 * Off, a switch's inner nodes sit at VDD/2 through rppd, so neither junction
 * forward-biases while the tank swings about VDD and no terminal pair sees
 * more than the swing plus VDD/2. On, the same nodes are at VSS and the gate at
-* VDD. With EN low every divider is cut and every switch is off: the bank draws
-* nothing in power-down.
+* VDD. With EN low every divider is cut, and the switches keep the code, so
+* the bank draws only leakage in power-down, most of it through the on
+* switches' gate oxide (doc/notes/trim-drive-leakage.md).
 
-* Drive of one bit: kit cells at the pin give the switches clean rail levels,
-* and the divider that holds the off nodes at VDD/2 runs only while the bit is
-* off and EN is high. pg passes the bank's precharge pulse while the bit is off.
-.subckt trim_drive code en pre pre_b half tb mid pg vdd vss ld=320u
-xpin tb_n code vdd vss sg13g2_inv_1      $ the pin sees one kit inverter's input
-xbuf tb tb_n vdd vss sg13g2_inv_1        $ switch gate, rail to rail
-xhold high en tb_n vdd vss sg13g2_and2_1  $ divider on only when EN is high and the bit off
+* Drive of one bit. tb follows the code pin, as the switches are set before EN
+* rises, and the divider that holds the off nodes at VDD/2 runs from rail,
+* which is at VDD only while EN is high, and only while the bit is off. pg
+* passes the bank's precharge pulse while the bit is off.
+.subckt trim_drive code pre pre_b half rail tb mid pg vdd vss ld=320u
+xpinp tb_n code vdd vdd sg13_lv_pmos w=1u l=0.13u      $ the pin sees one small inverter
+xpinn tb_n code vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtbp tb tb_n vdd vdd sg13_lv_pmos w=2u l=0.25u          $ tb is static in a burst, but the swing couples into the gates; 0.25 um leaks a quarter
+xtbn tb tb_n vss vss sg13_lv_nmos w=2u l=0.13u          $ an off bit's gates must not rise with the swing, or its switches leak the off nodes down
+
+* divider, on while the bit is off and EN is high
+xhigh high tb rail vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ some 8 mV at the MSB's 14 uA, so mid stays near the precharge level
 xrtop high mid vss rppd w=0.5u l={ld}    $ 640 squares, about 0.17 Mohm: 3.6 uA a divider at 1.2 V
 xrbot mid vss vss rppd w=0.5u l={ld}     $ equal halves put mid at VDD/2
 
@@ -70,6 +76,11 @@ xpan an pg half vss sg13_lv_nmos w=2u l=0.13u
 * that the plan asks (design review, T2).
 .subckt trim dp dn gp gn trim5 trim4 trim3 trim2 trim1 trim0 en vdd vss
 
+* EN complement and the dividers' supply
+xenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrail rail en_b vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6 $ 0.25 um against leakage, some 10 mV with every divider on at code 0
+
 * Precharge. EN low grounds every divider, so after EN rises the off nodes
 * would charge to VDD/2 through their 0.23 Mohm bias resistors for some
 * hundreds of ns, and the frequency after READY would sit about 0.1% below its
@@ -92,25 +103,25 @@ xhalfrb half half_bottom vss rppd w=2u l=4u
 xhalfn half_bottom pre vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xhalfo half pre_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ otherwise half floats and leaks below VSS, and every precharge switch with it
 
-xdrive0 trim0 en pre pre_b half tb0 mid0 pg0 vdd vss trim_drive ld=320u
+xdrive0 trim0 pre pre_b half rail tb0 mid0 pg0 vdd vss trim_drive ld=320u
 xd0 dp dn tb0 mid0 pg0 half vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
 xg0 gp gn tb0 mid0 pg0 half vss trim_section cv=3.43u cp=3.35u sv=12.3u svng=5 sp=5.5u spng=2 lb=435u
-xdrive1 trim1 en pre pre_b half tb1 mid1 pg1 vdd vss trim_drive ld=320u
+xdrive1 trim1 pre pre_b half rail tb1 mid1 pg1 vdd vss trim_drive ld=320u
 xd1 dp dn tb1 mid1 pg1 half vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
 xg1 gp gn tb1 mid1 pg1 half vss trim_section cv=4.45u cp=4.29u sv=24.6u svng=13 sp=11.0u spng=5 lb=435u
-xdrive2 trim2 en pre pre_b half tb2 mid2 pg2 vdd vss trim_drive ld=320u
+xdrive2 trim2 pre pre_b half rail tb2 mid2 pg2 vdd vss trim_drive ld=320u
 xd2 dp dn tb2 mid2 pg2 half vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
 xg2 gp gn tb2 mid2 pg2 half vss trim_section cv=5.91u cp=5.58u sv=49.2u svng=25 sp=22.1u spng=11 lb=435u
-xdrive3 trim3 en pre pre_b half tb3 mid3 pg3 vdd vss trim_drive ld=320u
+xdrive3 trim3 pre pre_b half rail tb3 mid3 pg3 vdd vss trim_drive ld=320u
 xd3 dp dn tb3 mid3 pg3 half vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
 xg3 gp gn tb3 mid3 pg3 half vss trim_section cv=8.03u cp=7.49u sv=98.5u svng=50 sp=44.2u spng=23 lb=435u
 * the two upper bits' mid nodes charge the largest off capacitance through
 * their bias resistors when EN rises: a stiffer divider, at twice and four
 * times the current
-xdrive4 trim4 en pre pre_b half tb4 mid4 pg4 vdd vss trim_drive ld=160u
+xdrive4 trim4 pre pre_b half rail tb4 mid4 pg4 vdd vss trim_drive ld=160u
 xd4 dp dn tb4 mid4 pg4 half vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
 xg4 gp gn tb4 mid4 pg4 half vss trim_section cv=11.10u cp=10.25u sv=196.8u svng=99 sp=88.2u spng=44 lb=435u
-xdrive5 trim5 en pre pre_b half tb5 mid5 pg5 vdd vss trim_drive ld=80u
+xdrive5 trim5 pre pre_b half rail tb5 mid5 pg5 vdd vss trim_drive ld=80u
 xd5 dp dn tb5 mid5 pg5 half vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
 xg5 gp gn tb5 mid5 pg5 half vss trim_section cv=15.52u cp=14.20u sv=393.7u svng=197 sp=176.5u spng=89 lb=435u
 .ends trim

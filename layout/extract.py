@@ -11,8 +11,9 @@ from pathlib import Path
 # the same terminals and size into one instance with M set. The kit's models
 # take M as a multiplier of the whole device, its mismatch included, and a
 # whole-macro step spends most of its time in device evaluation: the core's 134
-# fingers become 13 devices. Wiring is capacitance only, so parallel fingers
-# share their nets exactly and the merge changes no node of the circuit.
+# fingers become 11 devices once the end dummies are dropped. Wiring is
+# capacitance only, so parallel fingers share their nets exactly and the merge
+# changes no node of the circuit.
 SCRIPT = """crashbackups stop
 drc off
 gds read "{gds}"
@@ -47,6 +48,17 @@ def schematic_ports(text, cell):
     raise ExtractError(f"no .subckt {cell} in the schematic")
 
 
+def joined(text):
+    """The netlist with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def reorder(text, cell, ports):
     """The extracted subcircuit with its ports in the schematic's order."""
     lines = text.splitlines()
@@ -69,6 +81,19 @@ def post_layout(text):
         words = line.split()
         if len(words) > 5 and words[0][0] in "Xx" and words[5].startswith(("sg13_lv_", "sg13_hv_")):
             line += " pre_layout=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def without_shorted(text):
+    """The netlist less devices whose terminals are all one net, such as the rows' end dummies, which do nothing."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            if nodes and len(set(nodes)) == 1:
+                continue
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -120,7 +145,7 @@ def extract(gds, cell, schematic, out):
     if run.returncode != 0 or "EXTRACTED" not in run.stdout or not raw.exists():
         raise ExtractError(f"magic failed on {gds}; see {work / 'extract.log'}")
 
-    netlist = post_layout(reorder(raw.read_text(), cell, ports))
+    netlist = post_layout(without_shorted(reorder(joined(raw.read_text()), cell, ports)))
     netlist = tie(netlist, floating(netlist, cell), "vss" if "vss" in ports else "0")
     Path(out).write_text(f"* {cell} extracted from {gds} by layout/extract.py (generated)\n" + netlist)
 

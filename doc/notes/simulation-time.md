@@ -174,12 +174,14 @@ landing, H4 and H6), whose first drive was not kept
 
 The extraction that signoff makes of the core lists every finger as its own
 device: 134 MOS instances, of which the pair's two sides are 22 each and the
-tail's two parts 34 each, for 13 distinct devices. Each instance costs a full
+tail's two parts 34 each, for 13 distinct devices, two of them end dummies with every terminal on vss. Each instance costs a full
 PSP evaluation at every Newton iteration. `make layout` now also extracts the
 core with Magic and ext2spice's `merge conservative`, which writes each group
 of parallel fingers as one instance with M set (layout/extract.py), and
 signoff/wakeclk.toml names that netlist as the core's extraction
-(`extracted`). signoff checks that it matches the schematic. The wiring is
+(`extracted`). The script also drops the dummies, MOS and rppd, whose
+terminals are all on one net, as signoff's LVS does, so the core simulates as
+11 MOS and 9 rppd. signoff checks that the netlist matches the schematic. The wiring is
 capacitance only, so the fingers share their nets exactly and the node
 capacitances are the same to the last digit (142.4 fF in all). The merged
 device takes one finger's source and drain areas, so the outer strip at each
