@@ -183,11 +183,12 @@ against its settled value (within 0.02%):
 | tb drive of 2 and 2 um, the kept precharge logic | -0.002% |
 
 The off nodes dip by some 0.2 V when the precharge ends and recover through
-their bias resistors over hundreds of ns. The longer devices of attempt 2's
-precharge logic (xhalfp at 0.35 um, xprep at 0.25 um) slow pre_b, and the
-dip grew, so the kept sizes stay. An off bit's tb must also hold against
-the swing that couples into the switch gates, so the tb inverter is wider
-than the kit's inv_1.
+their bias resistors over hundreds of ns. With attempt 2's precharge logic
+(xhalfp at 0.35 um, xprep at 0.25 um) the dip grew, from 0.14 to 0.21 V on
+bit 0's drain section, which the wake figure shows. We did not trace how,
+and the kept sizes stay. The tb inverter is wider than the kit's inv_1, so
+that an off bit's tb holds against the swing that couples into the switch
+gates, though the runs above do not separate that effect.
 
 With the core extracted and the bank on the schematic (`signoff sim
 signoff/wakeclk.toml BENCH --corner C --samples 0`):
