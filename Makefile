@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/qualifier.sv rtl/qualifier_cosim.sv
 LOGIC := $(BUILD)/qualifier.vvp
 
-.PHONY: all deps logic tables sim check test signoff crossings iref-range spread plots bank-loss clean
+.PHONY: all deps logic tables sim check test signoff crossings iref-range spread plots bank-loss isf clean
 
 all: logic
 
@@ -51,6 +51,14 @@ signoff: deps logic layout model
 	done
 
 check: deps logic test signoff
+
+# Phase noise from impulse sensitivity functions at tt, outside CI: the noise
+# bench, then the ISF bench, then doc/phase-noise-isf.md
+ISF_OUT := $(BUILD)/isf
+
+isf: deps logic layout
+	$(SIGNOFF) sim design/isf.toml noise isf --corner tt --samples 0 -j 1 --out $(ISF_OUT)
+	$(PYTHON) design/isf.py report $(ISF_OUT)/spec/isf/tt $(ISF_OUT)/spec/noise/tt doc/phase-noise-isf.md
 
 # Crossings of the locked corners, outside CI: each block's shortest bench and
 # the macro bench once at each crossing corner (make -j4 crossings)

@@ -281,6 +281,7 @@ SIGNOFF PASS is signed off.
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
     make -j6 spread     # the amplitude over five corners, IREF 40, 50, 60 uA and codes 0, 32, 63, into doc/amplitude-spread.md
+    make isf            # phase noise at tt from impulse sensitivity functions, outside CI, into doc/phase-noise-isf.md
     make plots          # the datasheet's start-up and phase-noise plots
     make trim-plot      # the datasheet's trim curves from a sign-off run's trim_curve runs
     make sweep-startup  # the model's start-up over supply and temperature

@@ -308,10 +308,20 @@ Equation 21 is evaluated on the seed's single-ended equivalent (its Figure 3:
 V_tank = V_1 / n, R_T = R_1 + R_2 and C_p of one side), not on the whole
 macro. That circuit holds half of the oscillator's stored energy, while in the
 macro the noise of both halves adds to the whole energy, so for the whole macro
-the thermal term would lie about 3 dB lower. The design review records a
-second method, run outside the project, that lies 3 to 4 dB below this term.
-The figure here is therefore conservative in its thermal term; a second method
-of the project's own is later work.
+the thermal term would lie about 3 dB lower. The figure here is therefore
+conservative in its thermal term.
+
+A second method, independent of the seed's expressions, measures each noise
+source's impulse sensitivity function on the running macro at tt and weights
+it with the source's noise along the cycle (`make isf`, outside CI;
+doc/phase-noise-isf.md). Its sum at 1 MHz is -131.9 dBc/Hz against the
+estimate's -126.7 dBc/Hz, 5.2 dB lower. About 3 dB of that is the
+single-ended equivalent above. The rest is mostly the pair's flicker term,
+which the measured sensitivity puts 20 dB under the estimate's, and the tank's
+loss outside the windings, which the method does not kick. Its own checks hold:
+half-size impulses give 0.50 of the phase steps, and its windings' term lies
+0.18 dB from kT w0 / (2 Q E). The run was made on the schematic blocks with
+the extracted core, at 5b65d0c with the method added.
 
 The estimate is flat against the excess gain, which the noise bench sweeps on
 the model at tt:
