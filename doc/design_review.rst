@@ -294,10 +294,13 @@ plan added A1 to A5, which came in with the regulation.
        stored energy.
      - medium
      - The datasheet says on which circuit equation 21 is evaluated and what
-       that means for the whole macro. The second method of the project's
-       own is later work.
-     - The datasheet's phase-noise section. The second-method make target is
-       not built yet (later work).
+       that means for the whole macro. A second method of the project's own
+       measures each source's impulse sensitivity on the running macro
+       (design/isf.py, `make isf`, outside CI).
+     - doc/phase-noise-isf.md: -131.9 dBc/Hz at tt against the estimate's
+       -126.7 dBc/Hz, about 3 dB of it from the single-ended equivalent and
+       most of the rest from the pair's flicker term; its linearity and
+       kT w0 / (2 Q E) checks hold.
    * - H1
      - CI took 58 minutes against its 30-minute aim. Thirteen whole-macro
        runs each ran two bursts at about 7 ps a step, because the
@@ -318,6 +321,9 @@ plan added A1 to A5, which came in with the regulation.
        to a start from the operating point. Each step's CPU time and its
        effect on the figures are in doc/notes/simulation-time.md, with the
        profile that puts some 44% of every whole-macro step in the trim bank.
+       The benches then took the core's own extraction with its parallel
+       fingers merged (11 MOS in place of 134, layout/extract.py), and the
+       bank's drive lost its kit cells (152 MOS in place of 179).
      - The CI time and the sign-off's CPU time of the clean-clone CI run
        named in the README (CI time). Both are still over their aims there,
        and stand in signoff/pending.
@@ -353,14 +359,19 @@ plan added A1 to A5, which came in with the regulation.
      - The bank's eighteen drive cells leak about 0.7 uA at fast_hot with
        EN low.
      - medium
-     - Later work. A DC run of the bank alone shows that most of the leak is
-       the gate oxide of the on switches, which hold VDD on their gates with
-       EN low, not the cells. A first drive that gates the switches with EN
-       gave 0.542 uA at fast_hot but slowed the start at slow_cold, because
-       the switch gates rose 12 to 15 ns after EN; it was not kept
+     - Partly fixed. A DC run of the bank alone shows that most of the leak
+       is the gate oxide of the on switches, which hold VDD on their gates
+       with EN low, not the cells. Two drives that gate the switches with EN
+       cut the power-down current to 0.54 and 0.61 uA but slowed the start
+       at slow_cold (start to 90% 71 to 72 ns against 49.9 ns), the second
+       because the pair switches' channel charge lifts their floating
+       cross-pair nodes when they turn on. The kept drive replaces the kit
+       cells with plain devices and still holds the code with EN low
        (doc/notes/trim-drive-leakage.md).
-     - powerdown_current at fast_hot (1.268 uA with the regulator and the
-       precharge, in the run named in the README); the fix is not built yet.
+     - powerdown_current at fast_hot (1.224 uA with the kept drive,
+       `signoff sim signoff/wakeclk.toml powerdown --corner fast_hot`); the
+       on switches' leakage stays until the cross-pair nodes have a path to
+       VSS while the gates rise.
    * - H5
      - EN low grounds the bank's dividers, so after every EN rise the off
        nodes charged to VDD/2 through 0.23 Mohm, and the frequency over the
@@ -381,8 +392,10 @@ plan added A1 to A5, which came in with the regulation.
      - Later work. rhigh at three lengths gave at best 496.7 ohm at
        slow_hot, and moved the bit weights enough to break the trim curve's
        monotonic row, so the bank needs sizing again around it
-       (doc/notes/tank-impedance-with-bank.md). The bank's loss by part is
-       not printed yet.
+       (doc/notes/tank-impedance-with-bank.md). The bank's loss by part at
+       slow_hot (benches/bank_loss.py, `make bank-loss`) is 2.39% of the
+       tank's loss in the on switches and 1.53% in the bias resistors, of the
+       2.8% that the row needs removed, so no bias resistor alone can meet it.
      - tank_drain_impedance at slow_cold and slow_hot, still in
        signoff/pending.
    * - A1
