@@ -22,13 +22,18 @@ $(BUILD)/qualifier.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
-# The core's layout: the GDS is always rebuilt, because it takes a fraction of a second
-.PHONY: layout layout-png
+# The core's layout and its extraction for the macro's benches: both are
+# always rebuilt, because each takes a second. A layout fault builds the GDS
+# alone, so that signoff's LVS judges it.
+.PHONY: layout extract layout-png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: deps
-	@mkdir -p $(BUILD)/gds $(BUILD)/extracted
+	@mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
+
+extract: layout
+	@mkdir -p $(BUILD)/extracted
 	$(PYTHON) layout/extract.py $(BUILD)/gds/core.gds core circuits/core.spice $(BUILD)/extracted/core.spice
 
 layout-png: layout
@@ -37,13 +42,13 @@ layout-png: layout
 tables:
 	$(PYTHON) design/gmid.py
 
-sim: deps logic layout model
+sim: deps logic extract model
 	$(SIGNOFF) sim signoff/wakeclk.toml macro --corner tt --samples 0
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic layout model
+signoff: deps logic extract model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -56,7 +61,7 @@ check: deps logic test signoff
 # bench, then the ISF bench, then doc/phase-noise-isf.md
 ISF_OUT := $(BUILD)/isf
 
-isf: deps logic layout
+isf: deps logic extract
 	$(SIGNOFF) sim design/isf.toml noise isf --corner tt --samples 0 -j 1 --out $(ISF_OUT)
 	$(PYTHON) design/isf.py report $(ISF_OUT)/spec/isf/tt $(ISF_OUT)/spec/noise/tt doc/phase-noise-isf.md
 
@@ -69,7 +74,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	$(PYTHON) design/sim_report.py crossings $(BUILD)/crossings doc/crossings.md
 
-$(BUILD)/crossings/%.log: deps logic layout
+$(BUILD)/crossings/%.log: deps logic extract
 	@mkdir -p $(dir $@)
 	-$(SIGNOFF) sim design/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1
 
@@ -83,7 +88,7 @@ IREF_RUNS := $(foreach iref,$(IREF_VALUES),$(foreach corner,$(IREF_CORNERS),$(fo
 iref-range: $(IREF_RUNS)
 	$(PYTHON) design/sim_report.py iref $(BUILD)/iref doc/iref-range.md
 
-$(IREF_RUNS): $(BUILD)/iref/%.log: deps logic layout
+$(IREF_RUNS): $(BUILD)/iref/%.log: deps logic extract
 	@mkdir -p $(dir $@)
 	-$(SIGNOFF) sim design/iref_range.toml $(notdir $*) --at iref=$(firstword $(subst /, ,$*))u --corner $(word 2,$(subst /, ,$*)) --samples 0 --out $(BUILD)/iref/$* > $@ 2>&1
 
@@ -98,12 +103,12 @@ SPREAD_RUNS := $(foreach iref,$(SPREAD_IREF),$(foreach code,$(SPREAD_CODES),$(fo
 spread: $(SPREAD_RUNS)
 	$(PYTHON) design/sim_report.py spread $(BUILD)/spread doc/amplitude-spread.md
 
-$(SPREAD_RUNS): $(BUILD)/spread/%.log: deps logic layout
+$(SPREAD_RUNS): $(BUILD)/spread/%.log: deps logic extract
 	@mkdir -p $(dir $@)
 	-$(SIGNOFF) sim signoff/wakeclk.toml oscillator --at iref=$(word 1,$(subst /, ,$*))u --at trim_code=$(word 2,$(subst /, ,$*)) --corner $(word 3,$(subst /, ,$*)) --samples 0 --out $(BUILD)/spread/$* > $@ 2>&1
 
 # The datasheet's plots from the model and noise benches at tt, outside CI
-plots: deps logic layout model
+plots: deps logic extract model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim signoff/wakeclk.toml model --corner tt --samples 0 --out $(BUILD)/plots/model
 	$(SIGNOFF) sim signoff/wakeclk.toml noise --corner tt --samples 0 --out $(BUILD)/plots/noise
@@ -135,7 +140,7 @@ $(MODEL_OSDI): model/startup.va
 bank-loss: deps
 	$(SIGNOFF) sim signoff/wakeclk.toml bank_loss --corner slow_hot --samples 0 --out $(BUILD)/bank_loss
 
-sweep-startup: deps layout model
+sweep-startup: deps extract model
 	$(PYTHON) model/sweep_startup.py $(BUILD)/sweep_startup
 
 clean:

@@ -190,7 +190,7 @@ and costs up-conversion, a wider pair and more gate capacitance.
 
 The core (pair, tail mirror, switches and the gate-bias divider) is drawn by
 layout/core.py, a gdstk script that `make layout` runs into
-build/gds/core.gds. It measures 69.3 by 23.8 um (1652 um2). `make layout`
+build/gds/core.gds. It measures 69.3 by 23.8 um (1652 um2). `make extract`
 then extracts it with Magic into build/extracted/core.spice
 (layout/extract.py), with the parallel fingers merged into one device each,
 and the macro's benches simulate that netlist. signoff checks that it matches
@@ -276,7 +276,8 @@ SIGNOFF PASS is signed off.
 
     make sim            # the whole macro at tt, one burst from EN, with its figures
     make check          # pytest, then signoff run on each configuration in signoff/
-    make layout         # build/gds/core.gds from layout/core.py, and its extraction
+    make layout         # build/gds/core.gds from layout/core.py
+    make extract        # the core's extraction for the macro's benches, build/extracted/core.spice
     make layout-png     # doc/core_layout.png from the GDS
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md

@@ -15,3 +15,10 @@ sg13_lv_nmos and sg13_lv_pmos default to pre_layout=1, which lengthens the
 gate overlap (lov) and the charge length (dlq) to stand in for wiring that a
 schematic lacks. On an extraction that counts the wiring twice. The script now
 adds pre_layout=0 to every MOS, and the same run gave 0.99379 GHz and 24.1 mV.
+
+The first version ran the extraction inside `make layout`, which the core's
+planted layout fault also runs as its build. With nbias shorted to vss the
+extraction lost a port and stopped, so signoff saw a failed build and no
+catch (signoff run signoff/core.toml). The extraction is now its own target,
+`make extract`, which the sign-off and the benches' targets depend on, and
+the fault's build makes the GDS alone for signoff's LVS to judge.

@@ -175,7 +175,7 @@ landing, H4 and H6), whose first drive was not kept
 The extraction that signoff makes of the core lists every finger as its own
 device: 134 MOS instances, of which the pair's two sides are 22 each and the
 tail's two parts 34 each, for 13 distinct devices, two of them end dummies with every terminal on vss. Each instance costs a full
-PSP evaluation at every Newton iteration. `make layout` now also extracts the
+PSP evaluation at every Newton iteration. `make extract` now extracts the
 core with Magic and ext2spice's `merge conservative`, which writes each group
 of parallel fingers as one instance with M set (layout/extract.py), and
 signoff/wakeclk.toml names that netlist as the core's extraction
