@@ -22,22 +22,27 @@ $(BUILD)/qualifier.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
-# The core's layout and its extraction for the macro's benches: both are
-# always rebuilt, because each takes a second. A layout fault builds the GDS
-# alone, so that signoff's LVS judges it.
-.PHONY: layout extract layout-png
+# The core's and the detector's layouts and their extractions for the macro's
+# benches: all are always rebuilt, because each takes a second. A layout fault
+# builds the GDS alone, so that signoff's LVS judges it.
+.PHONY: layout extract layout-png detector-png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: deps
 	@mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py $(BUILD)/gds/core.gds
+	$(PYTHON) layout/detector.py $(BUILD)/gds/detector.gds
 
 extract: layout
 	@mkdir -p $(BUILD)/extracted
 	$(PYTHON) layout/extract.py $(BUILD)/gds/core.gds core circuits/core.spice $(BUILD)/extracted/core.spice
+	$(PYTHON) layout/extract.py $(BUILD)/gds/detector.gds detector circuits/detector.spice $(BUILD)/extracted/detector.spice
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/gds/core.gds doc/core_layout.png
+
+detector-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/gds/detector.gds doc/detector_layout.png 500
 
 tables:
 	$(PYTHON) design/gmid.py
@@ -48,12 +53,27 @@ sim: deps logic extract model
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, since the drawn blocks' own sign-offs take a
+# minute or two beside the macro's half hour; each log is printed when all end
 signoff: deps logic extract model
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/signoff-logs; rm -f $(BUILD)/signoff-logs/*; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-logs/$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  cat $(BUILD)/signoff-logs/$$name.log; \
+	  status=$$(cat $(BUILD)/signoff-logs/$$name.status 2>/dev/null || echo missing); \
+	  if [ "$$status" != 0 ]; then echo "== $$config exited with $$status"; failed=1; fi; \
+	done; \
+	exit $$failed
 
 check: deps logic test signoff
 

@@ -96,15 +96,4 @@ xsense_ref set_b out_ref vdd vss sg13g2_inv_1
 xlatch det set_b det_b vdd vss sg13g2_nand2_1
 xlatch_b det_b en det vdd vss sg13g2_nand2_1
 
-* wire estimates, plain capacitors
-cwire_hold hold vss 5f
-cwire_reference reference vss 5f
-cwire_target target vss 3f
-cwire_limit limit vss 3f
-cwire_steer steer vss 3f
-cwire_clock clock_b vss 3f
-cwire_armed armed vss 2f
-cwire_out_hold out_hold vss 1f
-cwire_out_ref out_ref vss 1f
-
 .ends detector
