@@ -236,8 +236,35 @@ DRC runs the kit's own rule deck, which holds both rules.
 signoff/core.toml (kind analog) runs DRC, LVS, extraction and one row on the core alone, its
 tail current with the drains held at VDD (benches/core_tail.sp), at tt,
 slow_cold and fast_hot. In signoff/wakeclk.toml the core has its layout key,
-so every bench simulates the extracted core, while the tank, the detector and
-the buffer stay schematics with estimated wire loads.
+so every bench simulates the extracted core.
+
+## Layout of the detector
+
+The detector is drawn by layout/detector.py into build/gds/detector.gds, 27.7
+by 68.5 um (1893 um2). From the bottom edge, where its ports sit on Metal3:
+the 24 rppd units of the divider in one row with a dummy at each end; an NMOS
+row with the hold followers and the replica common-centroid (R P N R R N P R)
+between dummies, and the 5 uA sinks; an NMOS row with the switches, the
+clamps and the comparator's latch half; a PMOS row with the supply switches
+and the comparator's input pair, two islands in the order hold, reference,
+reference, hold with a dummy at each end; then the kit's inverters and
+NAND gates. The four MIM capacitors sit over the rows on Metal5 and TopMetal1.
+The comparator's four output and side nets rise on Metal3 in a fixed order
+and 1.3 um apart, and the hold net rises clear of them, because a femtofarad
+of imbalance there moves the trip point by some 8 mV
+(doc/notes/detector-layout-comparator-wiring.md).
+
+![Detector layout](doc/detector_layout.png)
+
+signoff/detector.toml runs DRC, LVS, extraction and the trip at slow_hot on the
+detector alone, and plants a layout fault that LVS catches (the second input
+island's gates copied from the first). In signoff/wakeclk.toml the detector has
+its layout key as well, and the benches take its extraction by
+layout/extract.py. The tank, the trim bank, the regulator and the buffer stay
+schematics with estimated wire loads. A first cut of the bank's layout was
+drawn but is not in the project: its extraction adds some 134 fF to each tank
+node and moves the bit weights, so the bank must be planned again around its
+wiring.
 
 ## Ports
 
@@ -276,9 +303,10 @@ SIGNOFF PASS is signed off.
 
     make sim            # the whole macro at tt, one burst from EN, with its figures
     make check          # pytest, then signoff run on each configuration in signoff/
-    make layout         # build/gds/core.gds from layout/core.py
-    make extract        # the core's extraction for the macro's benches, build/extracted/core.spice
+    make layout         # build/gds/core.gds and detector.gds from layout/core.py and layout/detector.py
+    make extract        # the drawn blocks' extractions for the macro's benches, in build/extracted/
     make layout-png     # doc/core_layout.png from the GDS
+    make detector-png   # doc/detector_layout.png from the GDS
     make -j4 crossings  # the crossing corners, outside CI, into doc/crossings.md
     make -j6 iref-range # the binding rows at IREF 40 and 60 uA, into doc/iref-range.md
     make -j6 spread     # the amplitude over five corners, IREF 40, 50, 60 uA and codes 0, 32, 63, into doc/amplitude-spread.md
@@ -308,7 +336,7 @@ sizes derived from them.
 | measure/ | Measurements of the benches (edges, loop gain, macro and oscillator figures), the benches' ngspice runs, and the trim curve and the tester's search |
 | model/ | The Verilog-A start-up model, its netlist helpers and sweep, and the phase-noise expressions |
 | design/ | gm/ID tables, sizing, and the crossing corners' configuration and report |
-| layout/ | The core's gdstk script, the extraction for simulation and the PNG renderer |
+| layout/ | The core's and the detector's gdstk scripts, the extraction for simulation and the PNG renderer |
 | signoff/ | The configurations of the macro and of the drawn core, the copied locked limits and the pending list |
 | tests/ | pytest, with tests/cases/ (inputs we wrote) and tests/faults/ (planted faults) |
 | doc/ | The datasheet, the design review table, the crossings and IREF runs, the plots and notes on each design failure |
