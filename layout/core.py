@@ -6,61 +6,36 @@ import sys
 
 import gdstk
 
+from geometry import (ACTIV, CONT, CONT_ENCLOSURE, CONT_GATE_SPACE, CONT_SIZE, CONT_SPACE,
+                      EXTBLOCK, GATE_ENDCAP, GATPOLY, M1_SPACE, MX_SPACE, NWELL, NWELL_ENCLOSURE,
+                      NWELL_TAP_ENCLOSURE, PSD, PSD_ACT_ENCLOSURE, PSD_GATE_ENCLOSURE, RES_GAP,
+                      RES_HEAD_METAL, RES_IMPLANT, RES_SALBLOCK, SALBLOCK, TAP_PSD_ENCLOSURE, TEXT,
+                      VIA, VIA_PAD, VIA_SIZE, VIA_SPACE, Drawing, snap)
+
 # Devices are drawn here rather than placed from the kit's PCells, so that the
 # pair and the mirror can share diffusion, keep dummies at the row ends and take
 # their routing tracks over the fingers. Finger, rppd and tap geometry follow
 # what the kit's nmos, pmos, rppd and ptap1 PCells draw.
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
-GRID = 0.005
-
-# Layers (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-NWELL = (31, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-
-# Front-end rules (SG13G2 Open Source Layout Rules, Sections 5.1 to 5.15 and 7.2)
+# Front-end rules beside the shared ones (SG13G2 Open Source Layout Rules)
 ACT_SPACE = 0.21
-GATE_ENDCAP = 0.18
-CONT_SIZE = 0.16
-CONT_SPACE = 0.18
-CONT_ENCLOSURE = 0.07
-CONT_GATE_SPACE = 0.11
 POLY_CONT_ACT_SPACE = 0.14
-PSD_GATE_ENCLOSURE = 0.30
-PSD_ACT_ENCLOSURE = 0.18
 PSD_GATE_SPACE = 0.30
-TAP_PSD_ENCLOSURE = 0.03
 EXT_PSD_SPACE = 0.31
-NWELL_ENCLOSURE = 0.31
-NWELL_TAP_ENCLOSURE = 0.24
 LATCHUP_TAP_DISTANCE = 20.0
 
 # Metal rules (Sections 5.16 to 5.25). A line wider than the WIDE value keeps
 # the wider space over a parallel run above 1 um, and one past 10 um in width
 # and run keeps HUGE_SPACE.
-M1_SPACE = 0.18
 M1_WIDE = 0.30
 M1_WIDE_SPACE = 0.22
-MX_SPACE = 0.21
 MX_WIDE = 0.39
 MX_WIDE_SPACE = 0.24
 HUGE = 10.0
 HUGE_SPACE = 0.60
 TM2_WIDE = 5.0  # over a run above 50 um; the core draws no TopMetal2
 TM2_WIDE_SPACE = 5.0
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-VIA_PAD = 0.38  # 0.1444 um2, just above the minimum area of Metal2 to Metal5
 
 # Current density for 11 years at 105 C (SG13G2 Open Source Process
 # Specification, Section 2.15, Maximum Current Densities): mA per um of width
@@ -102,29 +77,10 @@ def cuts(ma):
     return math.ceil(ma / VIA_MA)
 
 
-def snap(value, up=False):
-    steps = value / GRID
-    return (math.ceil(steps - 1e-6) if up else round(steps)) * GRID
-
-
 lib = gdstk.Library(unit=1e-6, precision=1e-9)
 top = lib.new_cell("core")
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def metal(level, x0, y0, x1, y1):
-    box(METAL[level], x0, y0, x1, y1)
-
-
-def cut(layer, x, y, size):
-    """A square cut centred on the grid point nearest (x, y)."""
-    x, y = snap(x), snap(y)
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+draw = Drawing(top)
+box, metal, cut, pin = draw.box, draw.metal, draw.cut, draw.pin
 
 
 def contact_column(x, y0, y1):
@@ -167,15 +123,6 @@ def vias(level, x, y, columns=1, rows=1, below=True):
 def stack(x, y, low, high, columns=1, rows=1):
     for level in range(low, high):
         vias(level, x, y, columns, rows)
-
-
-def pin(level, name, x0, y0, x1, y1):
-    """A port: Magic takes it from the pin layer, the kit's KLayout LVS from text."""
-    metal(level, x0, y0, x1, y1)
-    box(PIN[level], x0, y0, x1, y1)
-    for layer, texttype in (PIN[level], TEXT[level]):
-        top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer,
-                            texttype=texttype))
 
 
 # Finger rows
@@ -474,12 +421,6 @@ top.add(gdstk.Label("tail", (0, (mirror_tail_pad + pair_tail_pad) / 2), layer=TE
 
 RES_W = 1.0
 RES_L = 4.0
-RES_GAP = 0.40
-RES_HEAD = 0.43
-RES_BAR = (0.20, 0.36)
-RES_HEAD_METAL = (0.13, 0.43)
-RES_IMPLANT = 0.61
-RES_SALBLOCK = 0.20
 # dummy, rt1, rt2, rb1 to rb7, dummy; each unit's nets bottom and top
 DIVIDER = [("vss", "vss"), ("vtop", "nt1"), ("vb", "nt1"), ("vb", "nb1"), ("nb2", "nb1"),
            ("nb2", "nb3"), ("nb4", "nb3"), ("nb4", "nb5"), ("nb6", "nb5"), ("nb6", "vss"),
@@ -532,15 +473,7 @@ for layer in (EXTBLOCK, PSD):
 box(SALBLOCK, res_x0 - RES_SALBLOCK, Y_RES, res_x1 + RES_SALBLOCK, Y_RES + RES_L)
 head_y = {}
 for xr in res_x:
-    box(POLYRES, xr, Y_RES, xr + RES_W, Y_RES + RES_L)
-    for bottom, edge in ((True, Y_RES), (False, Y_RES + RES_L)):
-        sign = -1 if bottom else 1
-        box(GATPOLY, xr, edge, xr + RES_W, edge + sign * RES_HEAD)
-        box(CONT, xr + CONT_ENCLOSURE, edge + sign * RES_BAR[0], xr + RES_W - CONT_ENCLOSURE,
-            edge + sign * RES_BAR[1])
-        metal(1, xr + 0.02, edge + sign * RES_HEAD_METAL[0], xr + RES_W - 0.02,
-              edge + sign * RES_HEAD_METAL[1])
-        head_y[bottom] = edge + sign * sum(RES_HEAD_METAL) / 2
+    head_y = draw.resistor(xr, Y_RES, RES_W, RES_L)
 for i in range(len(DIVIDER) - 1):
     for bottom, end in ((True, 0), (False, 1)):
         if DIVIDER[i][end] == DIVIDER[i + 1][end] and DIVIDER[i][end] != "vss":

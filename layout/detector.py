@@ -1,10 +1,15 @@
 """wakeclk detector layout: followers, divider, comparator, latch and capacitors."""
 
-import math
 import os
 import sys
 
 import gdstk
+
+from geometry import (ACTIV, CONT, CONT_ENCLOSURE, CONT_GATE_SPACE, CONT_SIZE, CONT_SPACE,
+                      EXTBLOCK, GATE_ENDCAP, GATPOLY, M1_SPACE, MIM, MX_SPACE, NWELL,
+                      NWELL_ENCLOSURE, PSD, PSD_ACT_ENCLOSURE, PSD_GATE_ENCLOSURE, RES_GAP,
+                      RES_HEAD_METAL, RES_IMPLANT, RES_SALBLOCK, SALBLOCK, TAP_PSD_ENCLOSURE, TEXT,
+                      TOPMETAL1, TOPVIA1, VIA, VIA_PAD, VIA_SIZE, VMIM, Drawing, snap)
 
 # Devices are drawn here with the geometry of the kit's nmos, pmos, rppd, ptap1,
 # ntap1 and cmim PCells, as in layout/core.py. The gates come from the kit's
@@ -15,45 +20,8 @@ import gdstk
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/detector.gds"
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
-GRID = 0.005
-
-# Layers (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-EXTBLOCK = (111, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-POLYRES = (128, 0)
-VMIM = (129, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-
-# Front-end rules (SG13G2 Open Source Layout Rules)
-GATE_ENDCAP = 0.18
-CONT_SIZE = 0.16
-CONT_SPACE = 0.18
-CONT_ENCLOSURE = 0.07
-CONT_GATE_SPACE = 0.11
-PSD_ACT_ENCLOSURE = 0.18
-PSD_GATE_ENCLOSURE = 0.30
-TAP_PSD_ENCLOSURE = 0.03
-NWELL_ENCLOSURE = 0.31
-NWELL_TAP_ENCLOSURE = 0.24
-
-# Metal and via rules
-M1_SPACE = 0.18
-MX_SPACE = 0.21
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
+# Rules beside the shared ones (SG13G2 Open Source Layout Rules)
 VIA_END = 0.05
-VIA_PAD = 0.38  # 0.1444 um2, just above the minimum area of Metal2 to Metal5
 TOPVIA_SIZE = 0.42
 TOPVIA_METAL5 = 0.10
 TOPVIA_TOPMETAL = 0.42
@@ -70,32 +38,14 @@ RISER = 0.30
 RISER_SPACE = MX_SPACE
 
 
-def snap(value, up=False):
-    steps = value / GRID
-    return (math.ceil(steps - 1e-6) if up else round(steps)) * GRID
-
-
 lib = gdstk.Library("detector", unit=1e-6, precision=1e-9)
 top = lib.new_cell("detector")
 kit = {cell.name: cell for cell in gdstk.read_gds(STDCELLS).cells}
 INV = kit["sg13g2_inv_1"]
 NAND = kit["sg13g2_nand2_1"]
 lib.add(INV, NAND)
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def metal(level, x0, y0, x1, y1):
-    box(METAL[level], x0, y0, x1, y1)
-
-
-def cut(layer, x, y, size):
-    x, y = snap(x), snap(y)
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+draw = Drawing(top)
+box, metal, cut, pin = draw.box, draw.metal, draw.cut, draw.pin
 
 
 def contact_column(x, y0, y1):
@@ -109,15 +59,6 @@ def contact_column(x, y0, y1):
 
 def pad(level, x, y, size=VIA_PAD):
     metal(level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def pin(level, name, x0, y0, x1, y1):
-    """A port: Magic takes it from the pin layer, the kit's KLayout LVS from text."""
-    metal(level, x0, y0, x1, y1)
-    box(PIN[level], x0, y0, x1, y1)
-    for layer, texttype in (PIN[level], TEXT[level]):
-        top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer,
-                            texttype=texttype))
 
 
 # Metal3 risers. Each is kept apart from those already drawn, so a riser that
@@ -309,12 +250,6 @@ PIN_H = 0.8
 RES_W = 0.5
 RES_L = 15.75
 FILTER_L = 20.0
-RES_GAP = 0.40
-RES_HEAD = 0.43
-RES_BAR = (0.20, 0.36)
-RES_HEAD_METAL = (0.13, 0.43)
-RES_IMPLANT = 0.61
-RES_SALBLOCK = 0.20
 
 Y_RES = snap(Y_PINS + PIN_H + 1.2 + RES_IMPLANT)
 res_x = [X0 + RES_SALBLOCK + i * (RES_W + RES_GAP) for i in range(27)]
@@ -331,17 +266,7 @@ box(SALBLOCK, filter_x - RES_SALBLOCK, Y_RES, filter_x + RES_W + RES_SALBLOCK, Y
 
 
 def resistor(xr, length):
-    box(POLYRES, xr, Y_RES, xr + RES_W, Y_RES + length)
-    heads = {}
-    for bottom, edge in ((True, Y_RES), (False, Y_RES + length)):
-        sign = -1 if bottom else 1
-        box(GATPOLY, xr, edge, xr + RES_W, edge + sign * RES_HEAD)
-        box(CONT, xr + CONT_ENCLOSURE, edge + sign * RES_BAR[0], xr + RES_W - CONT_ENCLOSURE,
-            edge + sign * RES_BAR[1])
-        metal(1, xr + 0.02, edge + sign * RES_HEAD_METAL[0], xr + RES_W - 0.02,
-              edge + sign * RES_HEAD_METAL[1])
-        heads[bottom] = edge + sign * sum(RES_HEAD_METAL) / 2
-    return heads
+    return draw.resistor(xr, Y_RES, RES_W, length)
 
 
 for xr in res_x[:units]:
