@@ -25,6 +25,10 @@ low the macro draws at most 2 uA, so the MCU can sleep between bursts.
                                   CLKOUT                                      READY
 ```
 
+The core and the detector are drawn (layout/), and every whole-macro bench
+simulates their extractions; the tank, the trim bank, the regulator and the
+buffer are still schematics.
+
 The trim bank (circuits/trim.spice) hangs on dp, dn, gp and gn beside the
 tank's tuning capacitors and is set by the static code on TRIM5 ... TRIM0.
 The regulator (circuits/regulator.spice) sits between the detector and the

@@ -338,4 +338,15 @@ the model at tt:
 
 The core (pair, tail mirror with its fixed and regulated parts, switches and gate-bias divider) measures 69.3 by 23.8 um. The pair is common-centroid
 with dummies, the tail's fixed and regulated parts alternate finger by finger about the axis with both references at the centre, and the tank's nets leave on Metal5 at the
-top edge. The transformer, the tuning capacitors and the trim bank lie outside the core and are not drawn yet; the bank is a schematic with its wire loads estimated in the top level.
+top edge.
+
+![Detector layout](detector_layout.png)
+
+The detector measures 27.7 by 68.5 um. Its hold followers and replica are
+common-centroid in one row, the comparator's input pair is two islands in the
+order hold, reference, reference, hold with dummies, and the divider's 24
+units share one row with a dummy at each end. Every figure in this datasheet
+from a whole-macro bench of the run named below simulates the core's and the
+detector's extractions. The transformer, the tuning capacitors and the trim
+bank lie outside both blocks and are not drawn yet; the bank, the regulator
+and the buffer are schematics with their wire loads estimated in the top level.
