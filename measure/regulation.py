@@ -37,11 +37,22 @@ class StepResponse:
         return 100 * (self.final_v / self.before_v - 1)
 
 
+# Cycles count from where the tank first passes this share of its largest
+# swing: before the start its few femtovolts cross zero at every step.
+START_SHARE = 0.01
+
+
 def envelope(time, tank):
     """(times, amplitudes): half the peak-to-peak of each whole cycle, at the cycle's middle."""
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
+    if tank.size == 0 or not np.all(np.isfinite(tank)):
+        raise MeasureError("the tank voltage must be a finite vector")
+    started = np.nonzero(np.abs(tank) > START_SHARE * np.max(np.abs(tank)))[0]
+    if started.size == 0:
+        raise MeasureError("the tank never swings")
     rises = crossings(time, tank, 0.0, "rise")
+    rises = rises[rises > time[started[0]]]
     if rises.size < 2:
         raise MeasureError("the tank has fewer than two whole cycles")
     times, amplitudes = [], []

@@ -168,3 +168,18 @@ def test_garbled_data_fails(tmp_path):
     path.write_text("time step tank\n0 0 0.1\n1e-12 zero 0.2\n")
     with pytest.raises(DataError):
         read_wrdata(path)
+
+
+def test_femtovolt_crossings_before_the_start_are_left_out():
+    shape = first_order(0.85, 0.02, 40e-9)
+    clean = regulation.measure(run(shape), VDD)
+    data = run(shape)
+    # a run from rest: a few fV of numerical noise, sampled unevenly, before the tank starts
+    quiet = data["time"] < 20e-9
+    data["time"] = np.concatenate([[0.0, 2e-13, 4e-13, 8e-13, 1.6e-12, 3.2e-12, 6.4e-12], data["time"][1:]])
+    noise = np.array([0.0, -2e-15, -4e-15, -3e-15, -1e-15, 9e-16, -7e-14])
+    data["tank"] = np.concatenate([noise, np.where(quiet[1:], 0.0, data["tank"][1:])])
+    data["step"] = np.concatenate([np.zeros(6), data["step"]])
+    result = regulation.measure(data, VDD)
+    assert result.overshoot_pct == pytest.approx(clean.overshoot_pct, abs=0.5)
+    assert result.static_change_pct == pytest.approx(clean.static_change_pct, rel=1e-3)

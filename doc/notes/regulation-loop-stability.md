@@ -53,3 +53,17 @@ bench with a step from 40 to 60 uA at fast_cold, is met (6.37%). A fix would
 give the fast path a dominant pole of its own below the envelope's, or let the
 attack act on the start only after the integrator holds R away, with the hold
 node's decay made faster so that the integral loop can stand alone.
+
+## With the drawn detector
+
+Once the benches took the drawn detector's extraction (clean-clone CI run of
+93c90b4), the step bench's envelope at fast_hot also carries a ripple of
+5.0 mV, against a step response of 25.1 mV, so fast_hot joins fast_cold in
+giving no value for overshoot and ringing. The ringing at tt reads 5.99 loop
+time constants (5.65 before). The same run showed a fault of the measurement:
+at slow_cold the tank's few femtovolts before the start crossed zero twice
+within 40 ps, and the envelope refused a cycle of fewer than four samples, so
+the run gave no value. The envelope now starts where the tank first passes 1%
+of its largest swing (measure/regulation.py, with a test), and the same
+waveforms then give 12.3% and 2.93 time constants at slow_cold and 10.6% and
+2.78 at slow_hot. No new loop design was tried.
