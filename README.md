@@ -44,36 +44,36 @@ phase of the divided clock.
 ## Results
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
-signoff/wakeclk.toml and signoff/core.toml (`bash .ci/run`) of commit 4ce5594
-(signoff 1.6c, 2026-12-25), which passed CI in 2763 s on 8 cores, over its
-30-minute aim (section CI time). In those
-runs the core is simulated from its extracted layout, and the tank, the trim
-bank, the detector and the buffer from their schematics with estimated wire
-loads, with the qualifier cosimulated from its RTL and the trim code at 32,
+signoff/wakeclk.toml, signoff/core.toml and signoff/detector.toml (`bash
+.ci/run`) of commit 8e4b50e (signoff 1.6c, 2026-12-25), over its 30-minute aim
+(section CI time). In those runs the core and the detector are simulated from
+their extracted layouts, and the tank, the trim bank, the regulator and the
+buffer from their schematics with estimated wire loads, with the qualifier
+cosimulated from its RTL and the trim code at 32,
 the untrimmed code, unless a row says otherwise. signoff words such a row "met
 on the schematic" because some blocks are schematics. doc/datasheet.md holds
 the electrical table and the trim procedure.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.951 and 1.043 GHz | slow_hot, fast_cold | extracted core |
-| Differential tank amplitude, peak | at least 0.6 V | 0.691 V | fast_hot | extracted core |
-| Peak drain-to-gate voltage, whole run | at most 1.5 V | 1.321 V | fast_cold | extracted core |
-| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.092 | slow_cold | extracted core |
-| EN to first qualified CLKOUT edge | at most 300 ns | 136.2 ns | slow_cold | extracted core |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 119.1 ns | tt, sample 5 | extracted core |
-| CLKOUT duty cycle | 45 to 55% | 49.78 and 50.29% | slow_cold, fast_hot | extracted core |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 50.28% | tt, sample 3 | extracted core |
-| Power-down current | at most 2 uA | 1.268 uA | fast_hot | extracted core |
-| Active power | at most 7 mW | 2.34 mW | tt | extracted core |
-| CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted core |
-| Model start-up against transistors | at most 15% | 7.5% | fast_cold | model and extracted core |
+| Frequency, untrimmed | 0.85 to 1.15 GHz | 0.950 and 1.041 GHz | slow_hot, fast_cold | extracted |
+| Differential tank amplitude, peak | at least 0.6 V | 0.723 V | slow_hot | extracted |
+| Peak drain-to-gate voltage, whole run | at most 1.5 V | 1.321 V | fast_cold | extracted |
+| Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.092 | slow_cold | extracted |
+| EN to first qualified CLKOUT edge | at most 300 ns | 142.7 ns | slow_cold | extracted |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 124.3 ns | tt, sample 3 | extracted |
+| CLKOUT duty cycle | 45 to 55% | 49.58 and 50.23% | slow_cold, fast_hot | extracted |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.69% | tt, sample 7 | extracted |
+| Power-down current | at most 2 uA | 1.225 uA | fast_hot | extracted |
+| Active power | at most 7 mW | 2.35 mW | tt | extracted |
+| CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted |
+| Model start-up against transistors | at most 15% | 8.0% | tt | model and extracted |
 | Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
 | Qualifier reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
 | Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
 | Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -126.7 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 35.3 ns | tt | extracted core |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 36.5 ns | tt | extracted |
 
 The amplitude regulation moved the figures that IREF and the trim code set.
 Against the landing before it: the tank amplitude at slow_cold went from
@@ -83,64 +83,71 @@ doc/iref-range.md before this landing) to 0.722 and 0.657 V; EN to clock at
 the worst corner (slow_cold) went from 130.5 to 136.2 ns (83d530e against
 4ce5594), since the detector arms later and the start is held near the
 target; and the power-down current at fast_hot from 1.078 to 1.268 uA, the
-regulator's and the bank precharge's leakage.
+regulator's and the bank precharge's leakage. Since then the bank's drive
+lost its kit cells (power-down 1.225 uA), and the detector is drawn: its
+extraction's wiring slows the comparator, and EN to clock at slow_cold went
+from 136.2 to 142.7 ns (4ce5594 against 8e4b50e; 136.2 ns with the new drive
+alone, `signoff sim signoff/wakeclk.toml macro --corner slow_cold`).
 
 The project adds rows of its own, which the same run measured:
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 1.4e-5 VDD | fast_hot | schematic |
-| det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 1.0 VDD | slow_hot | schematic |
+| det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 6.3e-4 VDD | slow_hot | extracted |
+| det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 0.983 VDD | slow_cold | extracted |
 | Tank with its bank at code 32, drain impedance per side | 500 to 660 ohm | 485.9 and 589.8 ohm, missed (signoff/pending) | slow_hot, fast_cold | schematic |
 | Tank with its bank at code 32, mode Q | 17 to 21 | 17.2 and 19.0 | slow_hot, fast_cold | schematic |
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.105 V | fast_cold | extracted core |
-| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.280 V | fast_cold | extracted core |
-| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.327 V | fast_cold | extracted core |
-| Trim curve at code 0 | at least 1.02 GHz | 1.037 GHz | slow_cold | extracted core, AC |
-| Trim curve at code 63 | at most 0.98 GHz | 0.970 GHz | fast_hot | extracted core, AC |
-| Largest step between adjacent codes | at most 0.44% | 0.313% | slow_cold | extracted core, AC |
-| Trim curve monotonic | 1 | 1 | every corner | extracted core, AC |
-| Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.115 | slow_cold | extracted core |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.102 V | fast_cold | extracted |
+| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.277 V | fast_cold | extracted |
+| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.327 V | fast_cold | extracted |
+| Trim curve at code 0 | at least 1.02 GHz | 1.036 GHz | slow_cold | extracted, AC |
+| Trim curve at code 63 | at most 0.98 GHz | 0.969 GHz | fast_hot | extracted, AC |
+| Largest step between adjacent codes | at most 0.44% | 0.312% | slow_cold | extracted, AC |
+| Trim curve monotonic | 1 | 1 | every corner | extracted, AC |
+| Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.115 | slow_cold | extracted |
 | Bank's Q at code 32 and 1 GHz | at least 50 | 153 | slow_hot | schematic |
-| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.097% | fast_cold | extracted core |
-| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.106% | slow_hot | extracted core |
-| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.719 V | fast_hot | extracted core |
-| Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | -0.002% | slow_cold, code 14 | extracted core |
-| Kept code from EN: lowest off-node voltage | at least -0.05 V | -0.005 V | slow_cold, code 14 | extracted core |
-| Tank amplitude, IREF 40 uA | at least 0.6 V | 0.657 V | slow_hot | extracted core |
-| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.725 V | slow_hot | extracted core |
-| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.461 V | fast_cold, 28 ns after EN | extracted core |
-| EN to clock, IREF 40 uA | at most 300 ns | 150.0 ns | slow_cold | extracted core |
-| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 150.0 ns | slow_hot | extracted core |
-| Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.7% | fast_cold | extracted core |
-| Step of IREF 50 to 55 uA: overshoot | at most 20% | 13.4% at slow_cold; no value at fast_cold (open) | | extracted core |
-| Same step: ringing, in loop time constants | at most 5 | 5.65 at tt (open); no value at fast_cold (open) | | extracted core |
-| EN falls during start-up and rises again: EN to clock | at most 300 ns | 135.0 ns | slow_cold | extracted core |
-| EN falls during the count and rises again: EN to clock | at most 300 ns | 136.3 ns | slow_cold | extracted core |
-| ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted core |
-| EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.014 ns | slow_cold | extracted core |
-| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.298 V | fast_cold | extracted core |
-| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 138.3 ns | slow_cold | extracted core |
-| Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted core |
-| VDD ramp with EN low, then EN to clock | at most 300 ns | 116.2 ns | tt | extracted core |
-| Model frequency | 0.85 to 1.15 GHz | 0.951 GHz | slow_hot | model |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.098% | tt | extracted |
+| Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.105% | slow_hot | extracted |
+| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.718 V | fast_hot | extracted |
+| Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | -0.002% | slow_cold, code 14 | extracted |
+| Kept code from EN: lowest off-node voltage | at least -0.05 V | -0.005 V | slow_cold, code 14 | extracted |
+| Tank amplitude, IREF 40 uA | at least 0.6 V | 0.655 V | slow_hot | extracted |
+| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.723 V | slow_hot | extracted |
+| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.462 V | fast_cold | extracted |
+| EN to clock, IREF 40 uA | at most 300 ns | 156.5 ns | slow_cold | extracted |
+| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 153.6 ns | slow_hot | extracted |
+| Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.5% | fast_cold | extracted |
+| Step of IREF 50 to 55 uA: overshoot | at most 20% | OVERSHOOT | | extracted |
+| Same step: ringing, in loop time constants | at most 5 | RINGING | | extracted |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 145.7 ns | slow_cold | extracted |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 144.9 ns | slow_cold | extracted |
+| ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted |
+| EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.000 ns | slow_cold | extracted |
+| Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.295 V | fast_cold | extracted |
+| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 144.7 ns | slow_cold | extracted |
+| Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 121.6 ns | tt | extracted |
+| Model frequency | 0.85 to 1.15 GHz | 0.950 GHz | slow_hot | model |
 | Core alone, both tail parts (signoff/core.toml) | 1.13 to 1.99 mA | 1.333 and 1.727 mA | slow_cold, fast_hot | extracted core |
 | Core alone, fixed part (signoff/core.toml) | 0.59 to 1.01 mA | 0.689 and 0.882 mA | slow_cold, fast_hot | extracted core |
+| Detector alone, det high with 0.20 V a side (signoff/detector.toml) | at least 0.9 VDD | 0.992 VDD | slow_hot | extracted detector |
 
-signoff/core.toml passed DRC, LVS and its two rows in the same run (SIGNOFF
-PASS). signoff/wakeclk.toml ended SIGNOFF OPEN: everything that failed stands
-in signoff/pending. The tank's drain impedance at slow misses its 500 ohm by
-2.8% from the bank's loss, after three recorded attempts
-(doc/notes/tank-impedance-with-bank.md). The amplitude loop's step response
-misses at fast_cold, where the attack path holds the amplitude in a 67 MHz
-ripple, and rings for 5.7 time constants at tt, after seven recorded designs
-(doc/notes/regulation-loop-stability.md). The planted faults are the layout
-fault core_mirror_strap_over_dummies (caught by LVS), the circuit faults
+signoff/core.toml and signoff/detector.toml passed DRC, LVS and their rows in
+the same run (SIGNOFF PASS). signoff/wakeclk.toml ended SIGNOFF OPEN:
+everything that failed stands in signoff/pending. The tank's drain impedance
+at slow misses its 500 ohm by 2.8% from the bank's loss, after three recorded
+attempts (doc/notes/tank-impedance-with-bank.md). The amplitude loop's step
+response gives no value at fast_cold and fast_hot, where the attack path holds
+the amplitude in a ripple of some 5 mV, and rings for 6.0 time constants at
+tt, after seven recorded designs (doc/notes/regulation-loop-stability.md). The
+planted faults are the layout faults core_mirror_strap_over_dummies and
+detector_pair_island_copied (caught by LVS), the circuit faults
 differential_tuning_oversized (caught by the model's frequency row),
-detector_inputs_swapped (caught by detector_trip), trim_bus_reversed (caught
+detector_inputs_swapped (made in the detector's schematic and layout alike,
+caught by detector_trip), trim_bus_reversed (caught
 by trim_monotonic) and regulator_attack_inputs_swapped (caught by
 regulation_static), and the logic fault qualifier_count_15 (caught by the
 qualifier's bench). differential_tuning_only is no longer caught, because the
@@ -171,12 +178,12 @@ is in doc/notes/simulation-time.md.
 We run the pair at an excess gain a = g_m1 R_T n (1 - n) of 3.37 at the
 start, with both tail parts on, and 2.67 in steady state at tt, where the
 amplitude loop leaves 1.14 mA of the tail (noise bench, clean-clone CI run of
-4ce5594, R_T = 1674 ohm and n = 0.499 from an AC run of the loaded tank, trim
+8e4b50e, R_T = 1670 ohm and n = 0.499 from an AC run of the loaded tank, trim
 code 32).
 
 The lower bound comes from start-up. The seed grows with a time constant of
 2Q/(w0 (a - 1)), about 2 ns at a = 3.4 with the loaded mode Q of 14.6, and
-the macro reaches 90% of its amplitude 35.3 ns after EN at tt (51.0 ns at
+the macro reaches 90% of its amplitude 36.5 ns after EN at tt (52.6 ns at
 slow_hot), inside the 60 ns stretch. The regulation gives the start its higher
 gain and takes it back in steady state, where flicker up-conversion sets the
 upper bound.

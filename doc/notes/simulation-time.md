@@ -208,3 +208,25 @@ The oscillator's "before" runs were made beside the "after" runs of a first
 version, at the same load; the other "before" figures come from the CI run,
 under a different load. The first working netlists failed in two ways, which
 doc/notes/extraction-pre-layout.md records.
+
+## The kept drive and the drawn detector
+
+The bank's drive in plain devices (152 MOS in place of 179, no kit cell) and
+the merged core came to a quarter less CPU for a macro run in a paired run at
+tt (`signoff sim signoff/wakeclk.toml macro --corner tt --samples 0`, the
+three runs of the bench started together from 0d4640c and from the working
+copy): 207.4, 208.3 and 207.2 s against 165.8, 158.0 and 156.1 s, with every
+figure the same to the fourth digit.
+
+The clean-clone CI run of 93c90b4, the first with the detector drawn and its
+extraction in every macro run, took 211 ngspice CPU minutes against 235 in
+the run of 89b063c: the spec runs 1702 s and the planted faults 397 s. The
+detector's extraction holds 711 capacitors (130 of them zero) and many
+internal nets, against nine wire estimates in its schematic, and its own
+bench went from 4.4 to 7.3 CPU minutes over its 13 runs; the whole-macro runs
+kept only part of their saving (macro 40.0 to 34.3 minutes, model 36.6 to
+30.8, regulation_step 33.4 to 28.3, trim_search 26.0 to 24.1). So the drawn
+blocks cost simulation time that the merge won back, and CI stays over its
+30-minute aim. Not tried: a capacitance threshold in the extraction, which
+would drop the 435 capacitors under 0.05 fF (5.6 fF in all) but touches the
+comparator's balance, whose trip point moves 8 mV a femtofarad.
