@@ -325,8 +325,8 @@ plan added A1 to A5, which came in with the regulation.
        fingers merged (11 MOS in place of 134, layout/extract.py), and the
        bank's drive lost its kit cells (152 MOS in place of 179).
      - The CI time and the sign-off's CPU time of the clean-clone CI run
-       named in the README (CI time). Both are still over their aims there,
-       and stand in signoff/pending.
+       named in the README (CI time): 186 CPU minutes, inside its aim, and
+       1872 s, 72 s over the 30-minute aim, which stands in signoff/pending.
    * - H2
      - The amplitude was set open loop by IREF and by the tank's impedance,
        which grows with the square of the trim code's frequency. With the core

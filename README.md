@@ -100,7 +100,7 @@ The project adds rows of its own, which the same run measured:
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.102 V | fast_cold | extracted |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.103 V | fast_cold | extracted |
 | Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.277 V | fast_cold | extracted |
 | Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.327 V | fast_cold | extracted |
 | Trim curve at code 0 | at least 1.02 GHz | 1.036 GHz | slow_cold | extracted, AC |
@@ -120,8 +120,8 @@ The project adds rows of its own, which the same run measured:
 | EN to clock, IREF 40 uA | at most 300 ns | 156.5 ns | slow_cold | extracted |
 | Code 63, IREF 40 uA: EN to clock | at most 300 ns | 153.6 ns | slow_hot | extracted |
 | Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.5% | fast_cold | extracted |
-| Step of IREF 50 to 55 uA: overshoot | at most 20% | OVERSHOOT | | extracted |
-| Same step: ringing, in loop time constants | at most 5 | RINGING | | extracted |
+| Step of IREF 50 to 55 uA: overshoot | at most 20% | 12.2% at slow_cold; no value at fast_cold and fast_hot (open) | | extracted |
+| Same step: ringing, in loop time constants | at most 5 | 5.99 at tt (open); no value at fast_cold and fast_hot (open) | | extracted |
 | EN falls during start-up and rises again: EN to clock | at most 300 ns | 145.7 ns | slow_cold | extracted |
 | EN falls during the count and rises again: EN to clock | at most 300 ns | 144.9 ns | slow_cold | extracted |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted |
@@ -156,22 +156,19 @@ stays in as a listed miss (doc/notes/fault-differential-tuning-missed.md).
 
 ## CI time
 
-The clean-clone CI run of 4ce5594 took 2763 s on 8 cores, over its 30-minute
-aim, and its ngspice runs used 288 CPU minutes in all (shared tools' runtimes
-script), over the 200 that a 2-core machine can take inside CI's hard stop.
-The spec runs took 2269 s and the planted faults 455 s after them. The
-largest shares are the whole-macro bench (54), the start-up model (47), the
-step bench (36), the trim search (33) and the oscillator bench (29). This
-session's changes (step ceilings, a harder kick and shorter runs in the trim
-search and the noise bench, the model's regulation run from the operating
-point) cut the time points of those benches by a third to two thirds, measured
-one bench at a time, and the faults' phase from 598 to 455 s, but the
-per-run CPU times of this machine moved by as much between runs of unchanged
-decks, and the total stayed near 270 to 290 CPU minutes over the runs of
-1529412, 6a0f305 and 4ce5594. A profile puts some 44% of every whole-macro
-step in the trim bank. The last clean-clone CI run, of 89b063c with the same decks, took 2343 s and
-235 CPU minutes. Both aims stand open in signoff/pending; what was tried
-is in doc/notes/simulation-time.md.
+The clean-clone CI run of 8e4b50e took 1872 s on 8 cores, 72 s over its
+30-minute aim, and its ngspice runs used 186 CPU minutes in all (shared
+tools' runtimes script), inside the 200 that a 2-core machine can take within
+CI's hard stop. The spec runs took 1499 s and the planted faults 355 s after
+them. The largest shares are the whole-macro bench (31), the start-up model
+(28), the step bench (24), the trim search (22) and the oscillator bench (18);
+the longest single runs are the wake bench at slow_cold (6.5) and the model at
+slow_cold and fast_cold (6.2 each). Against the run of 89b063c (2343 s, 235
+CPU minutes) the benches now take the core's extraction with its parallel
+fingers merged (11 MOS in place of 134, a quarter less CPU a macro run) and a
+bank drive without kit cells, while the drawn detector's extraction gave some
+of that back (its own bench from 4.4 to 6.4 CPU minutes). The 30-minute aim stays
+open in signoff/pending; what was tried is in doc/notes/simulation-time.md.
 
 ## Excess gain
 

@@ -125,7 +125,7 @@ unless a row or a section names another run.
 | Same, IREF 50 uA, at slow | 0.723 V (slow_hot) | | 0.810 V (slow_cold) | at least 0.69 V (project) | extracted |
 | Amplitude change, IREF 40 to 60 uA in steady state | | | 5.5% (fast_cold) | within 10% (project) | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
-| Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.102 and 1.277 V (fast_cold) | at most 1.5 V (project) | extracted |
+| Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.103 and 1.277 V (fast_cold) | at most 1.5 V (project) | extracted |
 | Same, whole run, IREF 60 uA, code 0 | | | 1.462 V (fast_cold) | at most 1.5 V (project) | extracted |
 | Common-mode loop gain, worst VB termination | | 0.071 | 0.092 (slow_cold) | at most 0.5 | extracted |
 | EN to first qualified CLKOUT edge | 108.9 ns (fast_cold) | 121.5 ns | 142.7 ns (slow_cold) | at most 300 ns | extracted |

@@ -230,3 +230,10 @@ blocks cost simulation time that the merge won back, and CI stays over its
 30-minute aim. Not tried: a capacitance threshold in the extraction, which
 would drop the 435 capacitors under 0.05 fF (5.6 fF in all) but touches the
 comparator's balance, whose trip point moves 8 mV a femtofarad.
+
+The clean-clone CI run of 8e4b50e, with the detector's fault and the step
+bench's envelope mended and nothing else changed in the circuits, took 1872 s
+and 186 CPU minutes: the spec runs 1499 s and the faults 355 s. The two runs
+of the same circuits differed by 25 CPU minutes (211 against 186), the
+machine's own spread again; the detector bench took 6.4 CPU minutes there.
+The CPU aim of 200 minutes is met, and the 30-minute aim is missed by 72 s.
