@@ -20,18 +20,14 @@ BAND_HZ = (0.7e9, 1.4e9)
 BAND_POINTS = 1401
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 
-# the bank at the untrimmed code with EN high, driven by 1 A in and out of the drains, as the tank bench has it
-TANK = """
-.include {root}/benches/parts.spice
-vdd vdd 0 {{vdd}}
-vb vb 0 {{0.75 * vdd}}
-xtank dp dn gp gn vdd vb 0 tank
-.param trim_code = 32
-xtrim dp dn gp gn trim5 trim4 trim3 trim2 trim1 trim0 vdd vdd 0 trim
-xtrim_code trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 trim_source code={{trim_code}}
-idp 0 dp dc 0 ac 1
-idn dn 0 dc 0 ac 1
-"""
+
+def tank_circuit():
+    """The tank bench's circuit, without its title and analyses: the bank at code 32 with EN high, 1 A into dp and out of dn."""
+    text = (ROOT / "benches" / "tank.sp").read_text()
+    if ".control" not in text:
+        raise BenchError("benches/tank.sp has no .control block")
+    body = text.split("\n", 1)[1].split(".control", 1)[0]
+    return body.replace(".include benches/", f".include {ROOT}/benches/")
 
 
 def parameters(words):
@@ -133,7 +129,7 @@ def main():
         probes = " ".join(f"v({net})" for net in nets)
 
         # resonance, then the operating point and the AC voltages there
-        ngspice.simulate(folder, "bank_loss", "sweep", TANK.format(root=ROOT) + f"""
+        ngspice.simulate(folder, "bank_loss", "sweep", tank_circuit() + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -146,7 +142,7 @@ wrdata sweep.dat zdrain
         frequency = np.real(vector(sweep, "frequency"))
         peak = int(np.argmax(np.real(vector(sweep, "zdrain"))))
         f0 = float(frequency[peak])
-        ngspice.simulate(folder, "bank_loss", "point", TANK.format(root=ROOT) + f"""
+        ngspice.simulate(folder, "bank_loss", "point", tank_circuit() + f"""
 .control
 set wr_singlescale
 set wr_vecnames
