@@ -1,6 +1,7 @@
 wakeclk detector, gate sines of 0.10 and 0.20 V a side
 
 .param amp=0.10
+.param iref=50u
 .options method=gear reltol=1e-4
 
 * supplies
@@ -8,7 +9,7 @@ vbench bench_supply 0 {vdd}
 vdet detector_supply 0 {vdd}
 
 * mirror reference
-iref bench_supply nbias 50u
+iref bench_supply nbias {iref}
 rref bench_supply nbias 1meg
 xmref nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
@@ -36,7 +37,7 @@ xdut gp gn vb ckdiv en enb nbias det hold target limit steer armed detector_supp
 xload det_load det bench_supply 0 sg13g2_buf_1
 
 .control
-save v(det) v(en) v(hold) v(xdut.reference) i(vdet) v(detector_supply)
+save v(det) v(en) v(hold) v(xdut.reference) i(vdet) v(detector_supply) v(ckdiv) v(xdut.set_b)
 
 * small swing
 tran 5p 200n 0 10p
@@ -69,6 +70,17 @@ let det_high = det_level gt 0.5
 meas tran det_high_s integ det_high from=5n to=165n
 let trip_ns = (165n - en_rise - det_high_s) * 1e9
 print trip_ns
+
+* Decision time: ckdiv rising to set_b falling in the evaluation that starts
+* at 162 ns, long after the trip. A comparator that has not decided when that
+* ckdiv period ends reads the whole period, 4 ns, in place of no value.
+let ck_level = v(ckdiv) / supply_large
+let set_level = v(xdut.set_b) / supply_large
+meas tran ck_rise when ck_level=0.5 rise=1 td=161n
+let decided = 166n
+meas tran decided when set_level=0.5 fall=1 td=161n
+let decide_ns = (decided - ck_rise) * 1e9
+print decide_ns
 
 let pd_large = (hold_large + ref_large + abs(hold_large - ref_large)) / 2
 let pd_hold_v = ($pd_small + pd_large + abs($pd_small - pd_large)) / 2

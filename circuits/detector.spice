@@ -77,10 +77,13 @@ xcarm arm_ramp vss cap_cmim w=12u l=12u ; 216 fF, six time constants of the refe
 xarm armed arm_ramp vdd vss sg13g2_inv_1
 
 * StrongARM
-xclock clock_b ckdiv armed vdd vss sg13g2_nand2_1
-xmt tail clock_b vdd vdd sg13_lv_pmos w=4u l=0.13u ; evaluates in well under a ckdiv half period
-xmih side_hold hold tail vdd sg13_lv_pmos w=4u l=0.4u ; PMOS pair for inputs of 0.4 to 0.7 V; its offset dominates, so four times the area of 2u/0.2u
-xmir side_ref reference tail vdd sg13_lv_pmos w=4u l=0.4u ; same as xmih
+* The inputs sit only 0.42 to 0.56 V below VDD at ss, 1.08 V and 85 C with
+* IREF at 40 uA, so the pair runs near weak inversion there. Its W/L and the
+* tail set how fast a decision completes; the ckdiv high phase is 2 ns.
+xclock clock_b ckdiv armed vdd vss sg13g2_nand2_2 ; drives the tail and four resets, about 0.1 ns faster than the X1 cell
+xmt tail clock_b vdd vdd sg13_lv_pmos w=8u l=0.13u ; 4u added 0.17 ns to a slow_hot decision
+xmih side_hold hold tail vdd sg13_lv_pmos w=12u l=0.2u ; four times the current of 4u/0.4u at 0.42 to 0.56 V of VSG, ss and 85 C, and 1.5 times its area for the offset
+xmir side_ref reference tail vdd sg13_lv_pmos w=12u l=0.2u ; same as xmih
 xmph out_hold out_ref side_hold vdd sg13_lv_pmos w=2u l=0.13u ; regenerative pair, minimum length for speed, wide for matching
 xmpr out_ref out_hold side_ref vdd sg13_lv_pmos w=2u l=0.13u ; same as xmph
 xmnh out_hold out_ref vss vss sg13_lv_nmos w=2u l=0.26u ; eight times the area of a 0.5u/0.13u pair, about 3.5 mV sigma of offset

@@ -165,9 +165,10 @@ plan added A1 to A5, which came in with the regulation.
        mismatch, and with a wider latch alone one of eight samples at tt did
        not trip at 0.20 V a side.
      - low
-     - The StrongARM input pair is four times larger (4/0.4 um), the latch
-       pair 2/0.26 um, with the reference and arming capacitors resized to
-       keep the reference settled before the first decision.
+     - The StrongARM input pair is six times the first cut's area (12/0.2
+       um), the latch pair 2/0.26 um, with the reference and arming
+       capacitors resized to keep the reference settled before the first
+       decision.
      - Rows detector_quiet_mismatch and detector_trip_mismatch, eight samples
        at tt, beside detector_quiet and detector_trip at every corner.
    * - F5
@@ -439,3 +440,10 @@ plan added A1 to A5, which came in with the regulation.
      - medium
      - `make spread` outside CI, with its results in doc/amplitude-spread.md.
      - The CI time and CPU time of the run named in the README (over its 30-minute and 200-CPU-minute aims, in signoff/pending).
+   * - D1
+     - At slow_hot, 40 uA and code 14 the comparator never decided within a
+       ckdiv high phase, so no clock came.
+     - high
+     - Input pair 12/0.2 um, tail 8 um, nand2_2 clock gate
+       (doc/notes/detector-decision-time.md).
+     - enable_to_clock_kept_code_iref_low, detector_decision.

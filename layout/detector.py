@@ -43,7 +43,8 @@ top = lib.new_cell("detector")
 kit = {cell.name: cell for cell in gdstk.read_gds(STDCELLS).cells}
 INV = kit["sg13g2_inv_1"]
 NAND = kit["sg13g2_nand2_1"]
-lib.add(INV, NAND)
+NAND2 = kit["sg13g2_nand2_2"]
+lib.add(INV, NAND, NAND2)
 draw = Drawing(top)
 box, metal, cut, pin = draw.box, draw.metal, draw.cut, draw.pin
 
@@ -324,7 +325,7 @@ row_b_items = [
     ("mos", 1.0, SWITCH_L, ["bleed", "hold", "vss", "reference"], ["en", "enb", "enb"]),
     ("mos", 1.0, SWITCH_L, ["replica", "replica_sink"], ["en"]),
     ("mos", 0.5, SWITCH_L, ["arm_ramp", "arm_sink"], ["en"]),
-    ("space", 5.6),
+    ("space", 7.74),
     ("mos", 0.6, SWITCH_L, ["side_hold", "vss", "out_hold"], ["clock_b", "clock_b"]),
     ("mos", 2.0, 0.26, ["out_hold", "vss", "out_ref"], ["out_ref", "out_hold"]),
     ("mos", 0.6, SWITCH_L, ["out_ref", "vss", "side_ref"], ["clock_b", "clock_b"]),
@@ -334,16 +335,19 @@ row_b_items = [
 # Row P: supply switches, tail, input pair ABBA between dummies, latch pair.
 # The pair is two islands, so that side_hold and side_ref each own two end strips.
 
-dummy_p = ("mos", 2.0, 0.4, ["vdd", "vdd"], ["vdd"])
+PAIR_W, PAIR_L = 3.0, 0.2
+dummy_p = ("mos", PAIR_W, PAIR_L, ["vdd", "vdd"], ["vdd"])
 row_p_items = [
     ("tap", 2.0),
     ("mos", 2.0, SWITCH_L, ["follower_supply", "vdd", "replica_supply"], ["enb", "enb"]),
     ("mos", 1.0, SWITCH_L, ["divider_top", "vb"], ["enb"]),
     ("mos", 0.5, SWITCH_L, ["arm_ramp", "vdd"], ["en"]),
-    ("mos", 2.0, SWITCH_L, ["vdd", "tail", "vdd"], ["clock_b", "clock_b"]),
+    ("mos", 2.0, SWITCH_L, ["vdd", "tail", "vdd", "tail", "vdd"], ["clock_b"] * 4),
     dummy_p,
-    ("mos", 2.0, 0.4, ["side_hold", "tail", "side_ref"], ["hold", "reference"]),
-    ("mos", 2.0, 0.4, ["side_ref", "tail", "side_hold"], ["reference", "hold"]),
+    ("mos", PAIR_W, PAIR_L, ["side_hold", "tail", "side_ref", "tail", "side_hold"],
+     ["hold", "reference", "reference", "hold"]),
+    ("mos", PAIR_W, PAIR_L, ["side_ref", "tail", "side_hold", "tail", "side_ref"],
+     ["reference", "hold", "hold", "reference"]),
     dummy_p,
     ("mos", 2.0, SWITCH_L, ["side_hold", "out_hold"], ["out_ref"]),
     ("mos", 2.0, SWITCH_L, ["out_ref", "side_ref"], ["out_hold"]),
@@ -354,7 +358,7 @@ row_p_items = [
 CELL_GAP = 0.96
 gates = [
     (INV, {"Y": "armed", "A": "arm_ramp"}),
-    (NAND, {"Y": "clock_b", "A": "ckdiv", "B": "armed"}),
+    (NAND2, {"Y": "clock_b", "A": "ckdiv", "B": "armed"}),
     (NAND, {"Y": "det", "A": "set_b", "B": "det_b"}),
     (NAND, {"Y": "det_b", "A": "en", "B": "det"}),
     (INV, {"Y": "sense_spare", "A": "out_hold"}),
@@ -363,7 +367,10 @@ gates = [
 PIN_AT = {  # pin: (x, y) in the cell, where its via goes
     "sg13g2_inv_1": {"A": (0.4675, 1.685), "Y": (0.97, 2.90)},
     "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.90)},
+    "sg13g2_nand2_2": {"A": (1.92, 2.025), "B": (0.96, 1.6675), "Y": (0.98, 2.83)},
 }
+# the sense inverters sit over the comparator's outputs
+GAP_BEFORE = {"sense_spare": 1.18}
 CELL_HEIGHT = 3.78
 
 # Track order in each channel, for drops from below and from above. The
@@ -432,7 +439,7 @@ row_p = Row(X0, row_p_y, row_p_items, pmos=True)
 p_drops = take_drops()
 route_drops(p_drops, channels[3], False)
 box(NWELL, X0 - NWELL_ENCLOSURE, row_p_y - NWELL_ENCLOSURE, row_p.x1 + NWELL_ENCLOSURE,
-    row_p_y + 2.0 + NWELL_ENCLOSURE)
+    row_p_y + PAIR_W + NWELL_ENCLOSURE)
 
 # channel 4: row P's strips, and the gates' inputs from above on Metal3
 gate_inputs = [net for _, pins in gates for name, net in pins.items() if name != "Y"]
@@ -446,12 +453,13 @@ row_s_y = snap(channels[4].y1 + MARGIN + 0.22)
 x = X0
 stubs = []  # (net, x, y, output)
 for cell, pins in gates:
+    x += GAP_BEFORE.get(pins["Y"], 0.0)
     top.add(gdstk.Reference(cell, (x, row_s_y)))
     for name, net in pins.items():
         if net == "sense_spare":
             continue
         px, py = PIN_AT[cell.name][name]
-        stubs.append((net, x + px, row_s_y + py, name == "Y"))
+        stubs.append((net, snap(x + px), snap(row_s_y + py), name == "Y"))
     x += cell.bounding_box()[1][0] - 0.24 + CELL_GAP
 row_s_x1 = x - CELL_GAP
 box(NWELL, X0 - 0.24, row_s_y + 1.75, row_s_x1 + 0.24, row_s_y + 4.17)
@@ -579,7 +587,10 @@ fixed["nbias"] = (xf, filter_head[True])
 # The comparator's risers are spread over it in a fixed order, and hold runs
 # to their right. A riser beside its partner, or hold between them, gave the
 # StrongARM tens of mV of offset towards a trip (doc/notes/detector-layout-comparator-wiring.md).
-COMPARATOR_RISERS = {"side_hold": 14.27, "out_hold": 15.55, "out_ref": 16.85, "side_ref": 18.15, "hold": 20.1}
+# The comparator's nets carry labels, so that their extracted names are the
+# schematic's and a bench can probe the decision on the drawn block.
+PROBED = ("side_hold", "out_hold", "out_ref", "side_ref", "set_b")
+COMPARATOR_RISERS = {"side_hold": 16.41, "out_hold": 17.69, "out_ref": 18.99, "side_ref": 20.29, "hold": 22.24}
 
 order = sorted(attach, key=lambda net: (net not in fixed, net))
 for net in order:
@@ -601,6 +612,8 @@ for net in order:
     if Y_PINS in ys:
         y0 = Y_PINS
     xr = riser(xr, y0, y1, fixed=net in fixed)
+    if net in PROBED:
+        top.add(gdstk.Label(net, (xr, (y0 + y1) / 2), layer=TEXT[3][0], texttype=TEXT[3][1]))
     for channel in channels.values():
         for key in channel.tracks(net):
             if channel.reach[key]:

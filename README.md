@@ -249,14 +249,15 @@ so every bench simulates the extracted core.
 ## Layout of the detector
 
 The detector is drawn by layout/detector.py into build/gds/detector.gds, 27.7
-by 68.5 um (1893 um2). From the bottom edge, where its ports sit on Metal3:
+by 69.5 um (1920 um2). From the bottom edge, where its ports sit on Metal3:
 the 24 rppd units of the divider in one row with a dummy at each end; an NMOS
 row with the hold followers and the replica common-centroid (R P N R R N P R)
 between dummies, and the 5 uA sinks; an NMOS row with the switches, the
 clamps and the comparator's latch half; a PMOS row with the supply switches
-and the comparator's input pair, two islands in the order hold, reference,
-reference, hold with a dummy at each end; then the kit's inverters and
-NAND gates. The four MIM capacitors sit over the rows on Metal5 and TopMetal1.
+and the comparator's input pair, two islands of four fingers (hold,
+reference, reference, hold, then reference, hold, hold, reference) with a
+dummy at each end; then the kit's inverters and NAND gates. The four MIM
+capacitors sit over the rows on Metal5 and TopMetal1.
 The comparator's four output and side nets rise on Metal3 in a fixed order
 and 1.3 um apart, and the hold net rises clear of them, because a femtofarad
 of imbalance there moves the trip point by some 8 mV

@@ -140,7 +140,7 @@ unless a row or a section names another run.
 | Phase noise at 1 MHz, every term | | -126.7 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
 | Start-up time, model against transistors | 2.3% (fast_hot) | 8.0% | 8.0% (tt) | at most 15% | model and extracted |
 | Core area | | 1652 um2 | | | layout |
-| Detector area | | 1893 um2 | | | layout |
+| Detector area | | 1920 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own
 supply and temperature (section Frequency trim). The power-down current was 0.362 uA before the trim bank came in and 1.078 uA with it;
@@ -344,10 +344,11 @@ top edge.
 
 ![Detector layout](detector_layout.png)
 
-The detector measures 27.7 by 68.5 um. Its hold followers and replica are
-common-centroid in one row, the comparator's input pair is two islands in the
-order hold, reference, reference, hold with dummies, and the divider's 24
-units share one row with a dummy at each end. Every figure in this datasheet
+The detector measures 27.7 by 69.5 um. Its hold followers and replica are
+common-centroid in one row, the comparator's input pair is two islands of four
+fingers (hold, reference, reference, hold, then reference, hold, hold,
+reference) with dummies, and the divider's 24 units share one row with a dummy
+at each end. Every figure in this datasheet
 from a whole-macro bench of the run named below simulates the core's and the
 detector's extractions. The transformer, the tuning capacitors and the trim
 bank lie outside both blocks and are not drawn yet; the bank, the regulator
