@@ -119,7 +119,7 @@ The project adds rows of its own, which the same run measured:
 | Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.462 V | fast_cold | extracted |
 | EN to clock, IREF 40 uA | at most 300 ns | 156.5 ns | slow_cold | extracted |
 | Code 63, IREF 40 uA: EN to clock | at most 300 ns | 153.6 ns | slow_hot | extracted |
-| Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.5% | fast_cold | extracted |
+| Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.5%, fast_cold only; over 10% at slow_cold, slow_hot and fast_hot | fast_cold | extracted |
 | Step of IREF 50 to 55 uA: overshoot | at most 20% | 12.2% at slow_cold; no value at fast_cold and fast_hot (open) | | extracted |
 | Same step: ringing, in loop time constants | at most 5 | 5.99 at tt (open); no value at fast_cold and fast_hot (open) | | extracted |
 | EN falls during start-up and rises again: EN to clock | at most 300 ns | 145.7 ns | slow_cold | extracted |

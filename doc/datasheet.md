@@ -86,7 +86,8 @@ Every binding row holds at IREF 50 uA (the sign-off run below), and the amplitud
 moves over 40 to 60 uA. In the clean-clone CI run of 8e4b50e, with the core and the detector extracted: the tank
 amplitude at 40 uA is 0.714 V at slow_cold and 0.655 V at slow_hot (at least 0.6 V), and at 50 uA 0.810 and 0.723 V
 (at least 0.69 V, 15% over the locked row); EN to the first qualified edge at slow_cold with 40 uA is 156.5 ns (at
-most 300 ns); from 40 to 60 uA in steady state the amplitude at fast_cold rises 5.5% (at most 10%); and at fast_cold
+most 300 ns); from 40 to 60 uA in steady state the amplitude at fast_cold rises 5.5% (at most 10%, a row at fast_cold only), while at
+slow_cold, slow_hot and fast_hot it rises more than 10%; and at fast_cold
 with 60 uA and the wrong code 0 the drain-to-gate peak over the whole run is 1.462 V (at most 1.5 V), in the
 start-up's overshoot. Before the regulation the same 40 uA cases gave 0.506 and 0.523 V, and 60 uA with code 0 drove the pair to
 1.651 V. The spread of the amplitude over the five corners, 40, 50 and 60 uA and codes 0, 32 and 63 is recorded in
@@ -123,7 +124,7 @@ unless a row or a section names another run.
 | Differential tank amplitude, peak | 0.694 V (fast_hot) | 0.777 V | 0.810 V (slow_cold) | at least 0.6 V | extracted |
 | Same, IREF 40 uA, at slow | 0.655 V (slow_hot) | | 0.714 V (slow_cold) | at least 0.6 V (project) | extracted |
 | Same, IREF 50 uA, at slow | 0.723 V (slow_hot) | | 0.810 V (slow_cold) | at least 0.69 V (project) | extracted |
-| Amplitude change, IREF 40 to 60 uA in steady state | | | 5.5% (fast_cold) | within 10% (project) | extracted |
+| Amplitude change, IREF 40 to 60 uA in steady state | | | 5.5%, fast_cold only; over 10% at slow_cold, slow_hot and fast_hot | within 10% at fast_cold (project) | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
 | Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.103 and 1.277 V (fast_cold) | at most 1.5 V (project) | extracted |
 | Same, whole run, IREF 60 uA, code 0 | | | 1.462 V (fast_cold) | at most 1.5 V (project) | extracted |
