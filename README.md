@@ -45,7 +45,7 @@ phase of the divided clock.
 
 The figures below are spec/table.md of the clean-clone sign-off runs of
 signoff/wakeclk.toml, signoff/core.toml and signoff/detector.toml (`bash
-.ci/run`) of commit 8e4b50e (signoff 1.6c, 2026-12-25), over its 30-minute aim
+.ci/run`) of commit d36e2b4 (signoff 1.6c, 2026-12-26), over its 30-minute aim
 (section CI time). In those runs the core and the detector are simulated from
 their extracted layouts, and the tank, the trim bank, the regulator and the
 buffer from their schematics with estimated wire loads, with the qualifier
@@ -57,23 +57,23 @@ the electrical table and the trim procedure.
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Frequency, untrimmed | 0.85 to 1.15 GHz | 0.950 and 1.041 GHz | slow_hot, fast_cold | extracted |
-| Differential tank amplitude, peak | at least 0.6 V | 0.723 V | slow_hot | extracted |
+| Differential tank amplitude, peak | at least 0.6 V | 0.722 V | slow_hot | extracted |
 | Peak drain-to-gate voltage, whole run | at most 1.5 V | 1.321 V | fast_cold | extracted |
 | Common-mode loop gain at zero phase, worst VB termination | at most 0.5 | 0.092 | slow_cold | extracted |
-| EN to first qualified CLKOUT edge | at most 300 ns | 142.7 ns | slow_cold | extracted |
-| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 124.3 ns | tt, sample 3 | extracted |
-| CLKOUT duty cycle | 45 to 55% | 49.58 and 50.23% | slow_cold, fast_hot | extracted |
-| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.69% | tt, sample 7 | extracted |
-| Power-down current | at most 2 uA | 1.225 uA | fast_hot | extracted |
-| Active power | at most 7 mW | 2.35 mW | tt | extracted |
+| EN to first qualified CLKOUT edge | at most 300 ns | 142.5 ns | slow_cold | extracted |
+| EN to first qualified edge, 8 mismatch samples | at most 300 ns | 122.6 ns | tt, sample 4 | extracted |
+| CLKOUT duty cycle | 45 to 55% | 49.57 and 50.22% | slow_cold, fast_hot | extracted |
+| CLKOUT duty cycle, 8 mismatch samples | 45 to 55% | 49.68% | tt, sample 7 | extracted |
+| Power-down current | at most 2 uA | 1.239 uA | fast_hot | extracted |
+| Active power | at most 7 mW | 2.36 mW | tt | extracted |
 | CLKOUT period over tank period, typical and every corner | 3.99 to 4.01 | 4.000 | every corner | extracted |
-| Model start-up against transistors | at most 15% | 8.0% | tt | model and extracted |
+| Model start-up against transistors | at most 15% | 6.4% | slow_hot | model and extracted |
 | Qualifier bench, failed checks | 0 | 0 | | RTL in Icarus |
 | Qualifier reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Qualifier routed, violations | 0 | 0 | | stock OpenROAD flow |
 | Qualifier setup and hold slack, 5% derate | at least 0 ns | 0.227 and 0.070 ns | slow, fast | stock OpenROAD flow |
-| Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -126.7 dBc/Hz | tt | model estimate |
-| Start-up to 90% amplitude (stretch) | at most 60 ns | 36.5 ns | tt | extracted |
+| Phase noise at 1 MHz, every term (stretch) | at most -118 dBc/Hz | -126.8 dBc/Hz | tt | model estimate |
+| Start-up to 90% amplitude (stretch) | at most 60 ns | 35.6 ns | tt | extracted |
 
 The amplitude regulation moved the figures that IREF and the trim code set.
 Against the landing before it: the tank amplitude at slow_cold went from
@@ -93,56 +93,59 @@ The project adds rows of its own, which the same run measured:
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 6.3e-4 VDD | slow_hot | extracted |
-| det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 0.983 VDD | slow_cold | extracted |
+| det low with 0.10 V a side, every corner and 8 samples | at most 0.1 VDD | 8.1e-4 VDD | slow_hot | extracted |
+| det high with 0.20 V a side, every corner and 8 samples | at least 0.9 VDD | 1.000 VDD | fast_cold | extracted |
+| det high with 0.20 V a side, IREF 40 uA, every corner | at least 0.9 VDD | 1.000 VDD | fast_cold | extracted |
+| Comparator decision from ckdiv rising, 0.20 V a side, IREF 40 uA, every corner | at most 1.5 ns | 1.05 ns | slow_hot | extracted |
 | Tank with its bank at code 32, drain impedance per side | 500 to 660 ohm | 485.9 and 589.8 ohm, missed (signoff/pending) | slow_hot, fast_cold | schematic |
 | Tank with its bank at code 32, mode Q | 17 to 21 | 17.2 and 19.0 | slow_hot, fast_cold | schematic |
 | Buffer alone, ckdiv over gate period | 3.99 to 4.01 | 3.9997 | slow_hot | schematic |
 | Buffer alone, CLKOUT before clk_en or after EN falls | at most 0.1 V | 14 uV | fast_hot | schematic |
 | Buffer alone, first CLKOUT high phase | at least 1.8 ns | 1.99 ns | slow_cold | schematic |
-| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.103 V | fast_cold | extracted |
-| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.277 V | fast_cold | extracted |
-| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.327 V | fast_cold | extracted |
+| Running drain-to-gate peak, code 32 | at most 1.5 V | 1.102 V | fast_cold | extracted |
+| Running drain-to-gate peak, code 0, IREF 60 uA | at most 1.5 V | 1.278 V | fast_cold | extracted |
+| Largest voltage across a bank device's terminals while running, code 0, IREF 60 uA | at most 1.5 V | 1.329 V | fast_cold | extracted |
 | Trim curve at code 0 | at least 1.02 GHz | 1.036 GHz | slow_cold | extracted, AC |
 | Trim curve at code 63 | at most 0.98 GHz | 0.969 GHz | fast_hot | extracted, AC |
 | Largest step between adjacent codes | at most 0.44% | 0.312% | slow_cold | extracted, AC |
 | Trim curve monotonic | 1 | 1 | every corner | extracted, AC |
 | Common-mode loop gain at codes 0 and 63 | at most 0.5 | 0.115 | slow_cold | extracted |
 | Bank's Q at code 32 and 1 GHz | at least 50 | 153 | slow_hot | schematic |
-| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | +0.098% | tt | extracted |
+| Trimmed at 1.2 V and 27 C, error against 1.000 GHz | within 0.25% | -0.103% | slow_cold, slow_hot | extracted |
 | Trimmed, drift to the corner's supply and temperature | within 0.5% | -0.105% | slow_hot | extracted |
-| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.718 V | fast_hot | extracted |
+| Trimmed, tank amplitude at the kept code | at least 0.6 V | 0.717 V | fast_hot | extracted |
 | Kept code from EN: frequency over the 200 ns after READY against the settled bank | within 0.02% | -0.002% | slow_cold, code 14 | extracted |
 | Kept code from EN: lowest off-node voltage | at least -0.05 V | -0.005 V | slow_cold, code 14 | extracted |
 | Tank amplitude, IREF 40 uA | at least 0.6 V | 0.655 V | slow_hot | extracted |
-| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.723 V | slow_hot | extracted |
-| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.462 V | fast_cold | extracted |
-| EN to clock, IREF 40 uA | at most 300 ns | 156.5 ns | slow_cold | extracted |
-| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 153.6 ns | slow_hot | extracted |
+| Tank amplitude, IREF 50 uA, at slow | at least 0.69 V | 0.722 V | slow_hot | extracted |
+| Drain-to-gate peak over the whole run, IREF 60 uA, code 0 | at most 1.5 V | 1.451 V | fast_cold | extracted |
+| EN to clock, IREF 40 uA | at most 300 ns | 153.1 ns | slow_cold | extracted |
+| Kept code 14, IREF 40 uA: EN to clock | at most 300 ns | 139.2 ns | slow_hot | extracted |
+| Code 63, IREF 40 uA: EN to clock | at most 300 ns | 156.7 ns | slow_hot | extracted |
 | Amplitude change, IREF 40 to 60 uA in steady state | within 10% | +5.5%, fast_cold only; over 10% at slow_cold, slow_hot and fast_hot | fast_cold | extracted |
-| Step of IREF 50 to 55 uA: overshoot | at most 20% | 12.2% at slow_cold; no value at fast_cold and fast_hot (open) | | extracted |
-| Same step: ringing, in loop time constants | at most 5 | 5.99 at tt (open); no value at fast_cold and fast_hot (open) | | extracted |
-| EN falls during start-up and rises again: EN to clock | at most 300 ns | 145.7 ns | slow_cold | extracted |
-| EN falls during the count and rises again: EN to clock | at most 300 ns | 144.9 ns | slow_cold | extracted |
+| Step of IREF 50 to 55 uA: overshoot | at most 20% | 12.6% at slow_cold; no value at fast_cold (open) | | extracted |
+| Same step: ringing, in loop time constants | at most 5 | 5.93 at tt (open); no value at fast_cold (open) | | extracted |
+| EN falls during start-up and rises again: EN to clock | at most 300 ns | 142.3 ns | slow_cold | extracted |
+| EN falls during the count and rises again: EN to clock | at most 300 ns | 140.7 ns | slow_cold | extracted |
 | ckdiv edges from det to READY after either abort | at least 18 | 18 | tt, slow_cold | extracted |
 | EN falls while the clock runs: CLKOUT low after | at most 4 ns | 1.000 ns | slow_cold | extracted |
 | Same, drain-to-gate peak through the ring-down | at most 1.5 V | 1.295 V | fast_cold | extracted |
-| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 144.7 ns | slow_cold | extracted |
+| EN rises again 100 ns after that stop: EN to clock | at most 300 ns | 140.3 ns | slow_cold | extracted |
 | Same, ckdiv edges from det rising again to READY | at least 18 | 18 | tt, slow_cold, fast_cold | extracted |
-| VDD ramp with EN low, then EN to clock | at most 300 ns | 121.6 ns | tt | extracted |
+| VDD ramp with EN low, then EN to clock | at most 300 ns | 120.7 ns | tt | extracted |
 | Model frequency | 0.85 to 1.15 GHz | 0.950 GHz | slow_hot | model |
 | Core alone, both tail parts (signoff/core.toml) | 1.13 to 1.99 mA | 1.333 and 1.727 mA | slow_cold, fast_hot | extracted core |
 | Core alone, fixed part (signoff/core.toml) | 0.59 to 1.01 mA | 0.689 and 0.882 mA | slow_cold, fast_hot | extracted core |
-| Detector alone, det high with 0.20 V a side (signoff/detector.toml) | at least 0.9 VDD | 0.992 VDD | slow_hot | extracted detector |
+| Detector alone, det high with 0.20 V a side (signoff/detector.toml) | at least 0.9 VDD | 1.001 VDD | slow_hot | extracted detector |
 
 signoff/core.toml and signoff/detector.toml passed DRC, LVS and their rows in
 the same run (SIGNOFF PASS). signoff/wakeclk.toml ended SIGNOFF OPEN:
 everything that failed stands in signoff/pending. The tank's drain impedance
 at slow misses its 500 ohm by 2.8% from the bank's loss, after three recorded
 attempts (doc/notes/tank-impedance-with-bank.md). The amplitude loop's step
-response gives no value at fast_cold and fast_hot, where the attack path holds
-the amplitude in a ripple of some 5 mV, and rings for 6.0 time constants at
-tt, after seven recorded designs (doc/notes/regulation-loop-stability.md). The
+response gives no value at fast_cold, where the attack path holds the
+amplitude in a ripple of some 5 mV, and rings for 5.9 time constants at tt,
+after seven recorded designs (doc/notes/regulation-loop-stability.md). The
 planted faults are the layout faults core_mirror_strap_over_dummies and
 detector_pair_island_copied (caught by LVS), the circuit faults
 differential_tuning_oversized (caught by the model's frequency row),
@@ -156,31 +159,33 @@ stays in as a listed miss (doc/notes/fault-differential-tuning-missed.md).
 
 ## CI time
 
-The clean-clone CI run of 8e4b50e took 1872 s on 8 cores, 72 s over its
-30-minute aim, and its ngspice runs used 186 CPU minutes in all (shared
-tools' runtimes script), inside the 200 that a 2-core machine can take within
-CI's hard stop. The spec runs took 1499 s and the planted faults 355 s after
-them. The largest shares are the whole-macro bench (31), the start-up model
-(28), the step bench (24), the trim search (22) and the oscillator bench (18);
-the longest single runs are the wake bench at slow_cold (6.5) and the model at
-slow_cold and fast_cold (6.2 each). Against the run of 89b063c (2343 s, 235
-CPU minutes) the benches now take the core's extraction with its parallel
-fingers merged (11 MOS in place of 134, a quarter less CPU a macro run) and a
-bank drive without kit cells, while the drawn detector's extraction gave some
-of that back (its own bench from 4.4 to 6.4 CPU minutes). The 30-minute aim stays
-open in signoff/pending; what was tried is in doc/notes/simulation-time.md.
+The clean-clone CI run of d36e2b4 took 3149 s on 8 cores, 22 minutes over its
+30-minute aim, and its ngspice runs used 317 CPU minutes in all (shared tools'
+runtimes script), over the 200 that a 2-core machine can take within CI's hard
+stop. The spec runs took 2539 s and the planted faults 586 s after them. The
+largest shares are the whole-macro bench (56), the start-up model (45), the
+step bench (44), the trim search (36) and the oscillator bench (32); the
+longest single runs are the wake bench at slow_cold (10.6) and the model at
+fast_cold (10.2). Against the run of 8e4b50e (1872 s, 186 CPU minutes) the
+five largest benches each took 1.6 to 1.8 times their CPU time. On this
+machine eight runs side by side each take about 1.5 times as long as one alone
+(the buffer bench at tt: 70.7 s alone, 88 to 116 s eight at a time), and in
+two runs side by side a whole-macro run at tt took 160 s with the present
+detector and 181 s with the detector of 663ff09, so the faster comparator does
+not slow a run. Its new rows add one macro run and five detector runs. Both aims stay open in signoff/pending; what was tried is in
+doc/notes/simulation-time.md.
 
 ## Excess gain
 
 We run the pair at an excess gain a = g_m1 R_T n (1 - n) of 3.37 at the
 start, with both tail parts on, and 2.67 in steady state at tt, where the
 amplitude loop leaves 1.14 mA of the tail (noise bench, clean-clone CI run of
-8e4b50e, R_T = 1670 ohm and n = 0.499 from an AC run of the loaded tank, trim
+d36e2b4, R_T = 1670 ohm and n = 0.499 from an AC run of the loaded tank, trim
 code 32).
 
 The lower bound comes from start-up. The seed grows with a time constant of
 2Q/(w0 (a - 1)), about 2 ns at a = 3.4 with the loaded mode Q of 14.6, and
-the macro reaches 90% of its amplitude 36.5 ns after EN at tt (52.6 ns at
+the macro reaches 90% of its amplitude 35.6 ns after EN at tt (53.5 ns at
 slow_hot), inside the 60 ns stretch. The regulation gives the start its higher
 gain and takes it back in steady state, where flicker up-conversion sets the
 upper bound.
@@ -189,9 +194,9 @@ The upper bound comes from flicker up-conversion. The model (Phase noise
 analysis in CMOS differential Armstrong oscillator topology, Section 2,
 equations 11 to 22) fixes G_m1 R_T in steady state, so a acts through the
 conduction angle and the dc value of the effective ISF. Swept from a = 2 to 4
-at tt in the same run, the 1/f^3 corner rises from 234 kHz to 306 kHz and the
+at tt in the same run, the 1/f^3 corner rises from 235 kHz to 308 kHz and the
 flicker term at 1 MHz from -136.1 to -135.0 dBc/Hz, while the thermal term
-stays at -129.9 dBc/Hz. More gain therefore buys start-up time we do not need
+stays at -130.0 dBc/Hz. More gain therefore buys start-up time we do not need
 and costs up-conversion, a wider pair and more gate capacitance.
 
 ## Layout of the core

@@ -15,15 +15,15 @@ ckdiv   _______/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\
 READY   ____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
 CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_____________
             |<- start-up ->|<- 2 sync + 16 ckdiv cycles ->|
-            |<--------- EN to first qualified edge, 105 to 136 ns ---------->|
+            |<--------- EN to first qualified edge, 108 to 143 ns ---------->|
 ```
 
 1. EN rises. The tail mirror copies IREF 17 times into the pair as its fixed part F, and 17 times more as its
    regulated part R, whose mirror gate the regulator drives; every burst starts with both on. The gate-bias divider
-   raises VB. The mirror gate settles in about 12 ns and VB in about 55 ns at slow_cold with 40 uA (macro bench,
+   raises VB. The mirror gate settles in about 12 ns and VB in about 30 ns at slow_cold with 40 uA (macro bench,
    tail_settle_ns and vb_settle_ns).
 2. The tank grows from the smallest imbalance (the benches seed it with 1 mV) with a time constant of
-   2Q/(w0 (a - 1)), about 2 ns at the start's excess gain a of 3.4 (F + R), and reaches 90% of its amplitude about 35 ns after EN at tt.
+   2Q/(w0 (a - 1)), about 2 ns at the start's excess gain a of 3.4 (F + R), and reaches 90% of its amplitude about 36 ns after EN at tt.
 3. As the amplitude nears its target, the regulator's fast path (the attack pair, driven from the detector's hold
    node against a tap two twenty-fourths of the replica's VGS above the target) turns R away, and has it away a
    little above the target, so the start does not overshoot into the pair's drain-to-gate limit. The detector is held
@@ -41,18 +41,18 @@ CLKOUT  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾
 
 The tail is a fixed part F of 17 units of IREF and a regulated part R of 17 more. Each burst starts with both on, so
 the excess gain at start is 3.37 at tt, against 2.67 in steady state, where the loop leaves about 1.14 mA of the
-1.7 mA (noise bench, tt, run of 8e4b50e). Two paths set R. The attack pair compares the detector's hold node with a tap
+1.7 mA (noise bench, tt, run of d36e2b4). Two paths set R. The attack pair compares the detector's hold node with a tap
 at 19/24 of the replica's VGS and cuts R within a few ns as the amplitude passes the target, which bounds the start-up
 overshoot. The integrator, an OTA of DC gain near 50 onto 0.25 pF, is held at "R on" until the detector arms and then
 moves R until the hold node sits at the target tap, 17/24 of the replica's VGS above the replica; its crossover is
-about 12.7 MHz at tt. Because the taps are shares of the followers' VGS, the regulated amplitude tracks the detector's
-own measure over process and temperature, from about 0.69 V at fast_hot to 0.81 V at fast_cold and slow_cold with
-50 uA. Where the fixed part alone gives more than the target (fast_cold with 60 uA and code 0) R stays away and the
+about 12.6 MHz at tt. Because the taps are shares of the followers' VGS, the regulated amplitude tracks the detector's
+own measure over process and temperature, from about 0.69 V at fast_hot to 0.79 V at fast_cold and 0.81 V at
+slow_cold with 50 uA. Where the fixed part alone gives more than the target (fast_cold with 60 uA and code 0) R stays away and the
 amplitude is F's; where F + R gives less (slow_hot with 40 uA) R stays whole.
 
-The loop's response to a small step of IREF (50 to 55 uA) in steady state has an overshoot of 1.7 to 13.4% and rings
-for 1.5 to 3.1 of its time constants (3.7 to 6.3 ns) at slow_cold, slow_hot and fast_hot, and for 5.65 at tt, over
-the 5 that the row allows. At fast_cold the attack path holds the
+The loop's response to a small step of IREF (50 to 55 uA) in steady state has an overshoot of 0.1 to 12.6% at tt,
+slow_cold, slow_hot and fast_hot. It rings for 2.8 to 3.5 of its time constants (4.1 to 4.8 ns) at slow_cold,
+slow_hot and fast_hot, and for 5.93 at tt, over the 5 that the row allows (clean-clone CI run of d36e2b4). At fast_cold the attack path holds the
 amplitude with the integrator at the top of its range and settles into a 67 MHz ripple of about 20 mV peak to peak
 (2.5% of the amplitude), so the step's response has no value there; the two stability rows are open
 (signoff/pending, doc/notes/regulation-loop-stability.md).
@@ -83,29 +83,29 @@ from the beginning, and READY never rises early.
 | EN during power-up | low until VDD is within its range |
 
 Every binding row holds at IREF 50 uA (the sign-off run below), and the amplitude regulation holds the rows that IREF
-moves over 40 to 60 uA. In the clean-clone CI run of 8e4b50e, with the core and the detector extracted: the tank
-amplitude at 40 uA is 0.714 V at slow_cold and 0.655 V at slow_hot (at least 0.6 V), and at 50 uA 0.810 and 0.723 V
-(at least 0.69 V, 15% over the locked row); EN to the first qualified edge at slow_cold with 40 uA is 156.5 ns (at
-most 300 ns); from 40 to 60 uA in steady state the amplitude at fast_cold rises 5.5% (at most 10%, a row at fast_cold only), while at
-slow_cold, slow_hot and fast_hot it rises more than 10%; and at fast_cold
-with 60 uA and the wrong code 0 the drain-to-gate peak over the whole run is 1.462 V (at most 1.5 V), in the
-start-up's overshoot. Before the regulation the same 40 uA cases gave 0.506 and 0.523 V, and 60 uA with code 0 drove the pair to
+moves over 40 to 60 uA. In the clean-clone CI run of d36e2b4, with the core and the detector extracted, the tank
+amplitude at 40 uA is 0.714 V at slow_cold and 0.655 V at slow_hot (at least 0.6 V), and at 50 uA 0.809 and 0.722 V
+(at least 0.69 V, 15% over the locked row). EN to the first qualified edge with 40 uA is 153.1 ns at slow_cold with
+code 32, and 139.2 ns at slow_hot with code 14, the code that the trim keeps on a slow die (at most 300 ns). From 40 to
+60 uA in steady state the amplitude at fast_cold rises 5.5% (at most 10%, a row at fast_cold only), while at
+slow_cold, slow_hot and fast_hot it rises more than 10%. At fast_cold with 60 uA and the wrong code 0 the
+drain-to-gate peak over the whole run is 1.451 V (at most 1.5 V), in the start-up's overshoot. Before the regulation the same 40 uA cases gave 0.506 and 0.523 V, and 60 uA with code 0 drove the pair to
 1.651 V. The spread of the amplitude over the five corners, 40, 50 and 60 uA and codes 0, 32 and 63 is recorded in
 doc/amplitude-spread.md (`make spread`, the oscillator bench of 6a0f305, extracted core). Its lowest amplitude is
 0.600 V at slow_hot with 40 uA and code 63, and its highest drain-to-gate peak 1.461 V at fast_cold with 60 uA and
 code 0. With 50 uA, code 63 gives 0.675 V at slow_hot, under the 0.69 V that the margin row asks at code 32.
 
 Codes 0 and 63 are wrong codes for most dies and do no harm. Code 0 has the least capacitance and the highest tank
-impedance; at fast_cold with 60 uA the fixed part alone (17 units) sets 0.983 V of amplitude there with R turned away,
-and the bank's switches see at most 1.326 V across any terminal pair. Code 63, which an erased trim word reads, has the
-lowest impedance; at slow_hot with 40 uA the macro still starts and qualifies, 150.0 ns from EN to the first edge.
+impedance; at fast_cold with 60 uA the fixed part alone (17 units) sets 0.977 V of amplitude there with R turned away,
+and the bank's switches see at most 1.329 V across any terminal pair. Code 63, which an erased trim word reads, has the
+lowest impedance; at slow_hot with 40 uA the macro still starts and qualifies, 156.7 ns from EN to the first edge.
 
 The power-down bench gives a value at every corner with its 50 ps step ceiling (doc/notes/powerdown-bench-slow-start.md);
 the sign-off run judges power-down current at fast_hot only.
 
 The macro has no power-on reset. EN low resets the qualifier, the clock-gate latch, the divider and the detector's
 latch, and precharges the detector's arming capacitor, so EN must be held low while VDD ramps. With EN low through a
-1 us ramp, the first qualified edge came 122 ns after EN at tt (row powerup_enable_to_clock, run of 8e4b50e). One run with EN high
+1 us ramp, the first qualified edge came 121 ns after EN at tt (row powerup_enable_to_clock, run of d36e2b4). One run with EN high
 through the ramp qualified early, with VDD at 0.88 V and the tank at 88% of its amplitude (doc/notes/power-up-with-en-high.md).
 
 ## Electrical characteristics
@@ -114,39 +114,41 @@ Figures are the worst over the five locked corners (tt, slow_cold, slow_hot, fas
 named, with the trim code at 32, the untrimmed code. The source says which netlist made each one. "Extracted" means
 the drawn core and detector from their layout extractions, with the tank, the trim bank, the regulator and the buffer
 as schematics with estimated wire loads and the qualifier cosimulated from its RTL. Transistor figures are from the
-clean-clone sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit 8e4b50e (signoff 1.6c, 2026-12-25),
+clean-clone sign-off run of signoff/wakeclk.toml (`bash .ci/run`) of commit d36e2b4 (signoff 1.6c, 2026-12-26),
 unless a row or a section names another run.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|
 | Oscillation frequency, untrimmed (code 32) | 0.950 GHz (slow_hot) | 0.993 GHz | 1.041 GHz (fast_cold) | 0.85 to 1.15 GHz | extracted |
-| Oscillation frequency, trimmed at 27 C and 1.2 V | 0.9980 GHz (slow_hot) | 1.0010 GHz | 1.0010 GHz (tt) | | extracted |
-| Differential tank amplitude, peak | 0.694 V (fast_hot) | 0.777 V | 0.810 V (slow_cold) | at least 0.6 V | extracted |
+| Oscillation frequency, trimmed at 27 C and 1.2 V | 0.9979 GHz (slow_hot) | 1.0009 GHz | 1.0009 GHz (tt) | | extracted |
+| Differential tank amplitude, peak | 0.691 V (fast_hot) | 0.777 V | 0.809 V (slow_cold) | at least 0.6 V | extracted |
 | Same, IREF 40 uA, at slow | 0.655 V (slow_hot) | | 0.714 V (slow_cold) | at least 0.6 V (project) | extracted |
-| Same, IREF 50 uA, at slow | 0.723 V (slow_hot) | | 0.810 V (slow_cold) | at least 0.69 V (project) | extracted |
+| Same, IREF 50 uA, at slow | 0.722 V (slow_hot) | | 0.809 V (slow_cold) | at least 0.69 V (project) | extracted |
 | Amplitude change, IREF 40 to 60 uA in steady state | | | 5.5%, fast_cold only; over 10% at slow_cold, slow_hot and fast_hot | within 10% at fast_cold (project) | extracted |
 | Peak drain-to-gate voltage | | | 1.321 V (fast_cold) | at most 1.5 V | extracted |
-| Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.103 and 1.277 V (fast_cold) | at most 1.5 V (project) | extracted |
-| Same, whole run, IREF 60 uA, code 0 | | | 1.462 V (fast_cold) | at most 1.5 V (project) | extracted |
-| Common-mode loop gain, worst VB termination | | 0.071 | 0.092 (slow_cold) | at most 0.5 | extracted |
-| EN to first qualified CLKOUT edge | 108.9 ns (fast_cold) | 121.5 ns | 142.7 ns (slow_cold) | at most 300 ns | extracted |
-| Same, IREF 40 uA | | | 156.5 ns (slow_cold) | at most 300 ns (project) | extracted |
-| Same, IREF 40 uA, code 63 | | | 153.6 ns (slow_hot) | at most 300 ns (project) | extracted |
-| Same, 8 mismatch samples at tt | 116.5 ns | | 124.3 ns | at most 300 ns | extracted |
-| CLKOUT duty cycle | 49.58% (slow_cold) | 49.90% | 50.23% (fast_hot) | 45 to 55% | extracted |
+| Same, running, at code 32 (50 uA) and code 0 (60 uA) | | | 1.102 and 1.278 V (fast_cold) | at most 1.5 V (project) | extracted |
+| Same, whole run, IREF 60 uA, code 0 | | | 1.451 V (fast_cold) | at most 1.5 V (project) | extracted |
+| Common-mode loop gain, worst VB termination | | 0.072 | 0.092 (slow_cold) | at most 0.5 | extracted |
+| EN to first qualified CLKOUT edge | 108.0 ns (fast_cold) | 120.6 ns | 142.5 ns (slow_cold) | at most 300 ns | extracted |
+| Same, IREF 40 uA | | | 153.1 ns (slow_cold) | at most 300 ns (project) | extracted |
+| Same, IREF 40 uA, kept code 14 | | | 139.2 ns (slow_hot) | at most 300 ns (project) | extracted |
+| Same, IREF 40 uA, code 63 | | | 156.7 ns (slow_hot) | at most 300 ns (project) | extracted |
+| Same, 8 mismatch samples at tt | 116.6 ns | | 122.6 ns | at most 300 ns | extracted |
+| CLKOUT duty cycle | 49.57% (slow_cold) | 49.87% | 50.22% (fast_hot) | 45 to 55% | extracted |
 | CLKOUT period over tank period | 4.000 | 4.000 | 4.000 | 3.99 to 4.01 | extracted |
-| Start-up to 90% amplitude | 26.2 ns (fast_cold) | 36.5 ns | 52.6 ns (slow_hot) | at most 60 ns at tt (stretch) | extracted |
-| Power-down current | | | 1.225 uA (fast_hot) | at most 2 uA | extracted |
-| Active power, clock running | | 2.35 mW | | at most 7 mW | extracted |
-| Phase noise at 1 MHz, every term | | -126.7 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
-| Start-up time, model against transistors | 2.3% (fast_hot) | 8.0% | 8.0% (tt) | at most 15% | model and extracted |
+| Start-up to 90% amplitude | 25.3 ns (fast_cold) | 35.6 ns | 53.5 ns (slow_hot) | at most 60 ns at tt (stretch) | extracted |
+| Power-down current | | | 1.239 uA (fast_hot) | at most 2 uA | extracted |
+| Active power, clock running | | 2.36 mW | | at most 7 mW | extracted |
+| Phase noise at 1 MHz, every term | | -126.8 dBc/Hz | | at most -118 dBc/Hz (stretch) | model estimate |
+| Start-up time, model against transistors | 0.9% (fast_hot) | 5.7% | 6.4% (slow_hot) | at most 15% | model and extracted |
 | Core area | | 1652 um2 | | | layout |
 | Detector area | | 1920 um2 | | | layout |
 
 The trimmed row is the trim_search bench's: the code kept at each process at 27 C and 1.2 V, run at the corner's own
 supply and temperature (section Frequency trim). The power-down current was 0.362 uA before the trim bank came in and 1.078 uA with it;
 the regulator and the bank's precharge added their leakage at fast_hot (1.268 uA), since nothing in either conducts
-with EN low, and the bank's drive in plain devices in place of kit cells took it to 1.225 uA. Of the bank's part,
+with EN low, and the bank's drive in plain devices in place of kit cells took it to 1.225 uA. The detector's wider
+comparator adds its leakage, 1.239 uA in the run named above. Of the bank's part,
 some 0.79 uA at code 32, most is gate leakage of the on switches, whose gates stay at VDD with EN low
 (doc/notes/trim-drive-leakage.md).
 
@@ -221,15 +223,15 @@ k and k + 1 (and one code further where they do not bracket 1.000 GHz), and
 one more at the kept code and the corner's own supply and temperature. The
 slow and fast corners share their process, so they trim to the same code.
 Tank frequency, with the core and the detector extracted and the amplitude
-regulated, from the clean-clone CI run of 8e4b50e:
+regulated, from the clean-clone CI run of d36e2b4:
 
 | Corner | Untrimmed, code 32 | Code kept (k) | Trimmed error at 1.2 V, 27 C | At the corner's supply and temperature | Drift | Tank amplitude at the kept code |
 |---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 0.993 GHz | 29 (29) | +0.098% | 1.00098 GHz | 0.000% | 0.792 V |
-| slow_cold (1.08 V, -40 C) | 0.951 GHz | 14 (13) | -0.094% | 0.99880 GHz | -0.026% | 0.866 V |
-| slow_hot (1.08 V, 85 C) | 0.950 GHz | 14 (13) | -0.094% | 0.99801 GHz | -0.105% | 0.773 V |
-| fast_cold (1.32 V, -40 C) | 1.041 GHz | 50 (50) | -0.019% | 1.00028 GHz | +0.046% | 0.802 V |
-| fast_hot (1.32 V, 85 C) | 1.040 GHz | 50 (50) | -0.019% | 0.99956 GHz | -0.025% | 0.718 V |
+| tt (1.20 V, 27 C) | 0.993 GHz | 29 (29) | +0.089% | 1.00089 GHz | 0.000% | 0.793 V |
+| slow_cold (1.08 V, -40 C) | 0.951 GHz | 14 (13) | -0.103% | 0.99872 GHz | -0.026% | 0.868 V |
+| slow_hot (1.08 V, 85 C) | 0.950 GHz | 14 (13) | -0.103% | 0.99793 GHz | -0.105% | 0.774 V |
+| fast_cold (1.32 V, -40 C) | 1.041 GHz | 50 (50) | -0.029% | 1.00019 GHz | +0.047% | 0.801 V |
+| fast_hot (1.32 V, 85 C) | 1.040 GHz | 50 (50) | -0.029% | 0.99947 GHz | -0.024% | 0.717 V |
 
 The untrimmed column is the oscillator bench's, whose 10 ps step reads about
 0.1% low (doc/notes/simulation-time.md); the trim search times the tank at
@@ -238,9 +240,9 @@ of the largest step allowed plus the counter's 0.04%), drift within 0.5%, and
 a tank amplitude of at least 0.6 V. Over the five corners the trimmed
 frequency lies within 0.998 to 1.001 GHz, against 0.950 to 1.041 GHz
 untrimmed. At fast the search needed its extra step (status "stepped"). The
-transistors run 0.44 to 0.47% above the AC curve at the kept code
+transistors run 0.43 to 0.47% above the AC curve at the kept code
 (trim_model_error_pct), which is why the search scales the curve by the
-code-32 transient. The bench took 198 to 328 s of CPU time a corner.
+code-32 transient. The bench took 313 to 491 s of CPU time a corner.
 
 The curve's other figures from the same run: the largest step is 0.28 to
 0.31%, the curve is monotonic at every corner, the common-mode loop gain at
@@ -261,13 +263,15 @@ Change TRIM only while EN is low.
 
 ![Start-up envelope, model against transistors](startup_envelope.png)
 
+The plot is from `make plots` on commit 63be07a (the model bench at tt, with the core and the detector extracted).
+
 The Verilog-A model (model/startup.va) integrates dA/dt = (w0/2Q)(a(t) - 1)A from the seed, with a(t) following
 the bias after EN through two poles fitted to a transient of the core, and a smooth limiter at the amplitude that the
 tail current and the tank resistance set. The tail is F plus the share of R that the loop leaves: the integrator, held
 until an arming ramp ends, the steering pair's tanh and the attack's logistic, all in continuous time, with every
 parameter from block runs at the same corner (a DC sweep of the forced integrator node, and a transient with the gates
-driven by a slow amplitude ramp). It gives the start-up time within 8.0% of the transistors at every corner (2.3% at fast_hot to 8.0% at tt) (run of
-8e4b50e). It leaves out the dip of the transistors' amplitude after the arming at the fast corners (about 15% at
+driven by a slow amplitude ramp). It gives the start-up time within 6.4% of the transistors at every corner (0.9% at
+fast_hot to 6.4% at slow_hot, clean-clone CI run of d36e2b4). It leaves out the dip of the transistors' amplitude after the arming at the fast corners (about 15% at
 fast_cold for some 50 ns), which comes after t90.
 
 Start-up time to 90% amplitude on the model at typical process (`make sweep-startup`):
@@ -282,6 +286,8 @@ Start-up time to 90% amplitude on the model at typical process (`make sweep-star
 
 ![Phase-noise estimate against offset](phase_noise.png)
 
+The plot is from `make plots` on commit 63be07a (the noise bench at tt).
+
 The estimate sums every source that the noise bench estimates: the pair's
 flicker noise (equation 20), the pair's and the tank's thermal noise
 (equation 21), which together give equation 22, the tail's fixed part's noise
@@ -289,20 +295,20 @@ near 2 f0, which the seed's expressions leave out because they assume a
 noiseless bias, and the amplitude loop's two terms: the regulated part's own
 noise (near 2 f0, and at the offset through frequency pushing, less what the
 loop takes out inside its bandwidth), and the detector's and the OTA's noise,
-which the loop turns into tail current inside its 12.7 MHz bandwidth and
+which the loop turns into tail current inside its 12.6 MHz bandwidth and
 pushing turns into phase. Each term at 1 MHz, at tt:
 
 | Term | At 1 MHz |
 |---|---|
 | Pair flicker, equation 20 | -135.7 dBc/Hz |
-| Pair and tank thermal, equation 21 | -129.9 dBc/Hz |
+| Pair and tank thermal, equation 21 | -130.0 dBc/Hz |
 | Equation 22, the two above | -128.9 dBc/Hz |
 | Tail near 2 f0 | -132.7 dBc/Hz |
-| Regulated part's noise | -136.6 dBc/Hz |
+| Regulated part's noise | -136.5 dBc/Hz |
 | Detector and OTA noise through the loop | -141.5 dBc/Hz |
-| Estimate, every term | -126.7 dBc/Hz |
+| Estimate, every term | -126.8 dBc/Hz |
 
-These are from the noise bench at tt in the clean-clone CI run of 8e4b50e
+These are from the noise bench at tt in the clean-clone CI run of d36e2b4
 (`bash .ci/run`), with the core and the detector extracted and the trim bank at
 code 32; the 1/f^3 corner is 262 kHz, the steady excess gain 2.67 and the
 start's 3.37.
@@ -331,9 +337,9 @@ the model at tt:
 
 | Excess gain a | 1/f^3 corner | Flicker term at 1 MHz | Estimate at 1 MHz |
 |---|---|---|---|
-| 2.0 | 234 kHz | -136.1 dBc/Hz | -126.79 dBc/Hz |
-| 3.0 | 273 kHz | -135.5 dBc/Hz | -126.71 dBc/Hz |
-| 4.0 | 306 kHz | -135.0 dBc/Hz | -126.64 dBc/Hz |
+| 2.0 | 235 kHz | -136.1 dBc/Hz | -126.81 dBc/Hz |
+| 3.0 | 274 kHz | -135.5 dBc/Hz | -126.72 dBc/Hz |
+| 4.0 | 308 kHz | -135.0 dBc/Hz | -126.65 dBc/Hz |
 
 ## Layout
 

@@ -237,3 +237,26 @@ and 186 CPU minutes: the spec runs 1499 s and the faults 355 s. The two runs
 of the same circuits differed by 25 CPU minutes (211 against 186), the
 machine's own spread again; the detector bench took 6.4 CPU minutes there.
 The CPU aim of 200 minutes is met, and the 30-minute aim is missed by 72 s.
+
+The clean-clone CI run of d36e2b4, with the faster comparator and its new rows
+(one whole-macro run at slow_hot and five detector runs at 40 uA), took 3149 s
+and 317 CPU minutes: the spec runs 2539 s and the faults 586 s. The five
+largest benches each took 1.6 to 1.8 times their CPU time of the run of
+8e4b50e (macro 30.7 to 56.2 minutes with one run more, model 28.4 to 45.2,
+regulation_step 24.1 to 43.6, trim_search 22.2 to 35.5, oscillator 17.8 to
+32.3), and the detector bench 10.9 minutes over its 18 runs. Two checks on the
+same machine after that run:
+
+| Run | CPU time |
+|---|---|
+| Buffer bench at tt, alone | 70.7 s |
+| Same, eight copies side by side | 88 to 116 s |
+| Same, in the CI run | 87.9 s |
+| Macro bench at tt, detector of 663ff09, two runs side by side | 180.8 s |
+| Same, present detector | 160.3 s |
+| Macro bench at tt, in the CI run | 233.7 s |
+
+So a run here takes about 1.5 times as long with every core busy, and the
+faster comparator does not slow a whole-macro run. Both aims are missed in
+this run, the CPU aim by 117 minutes as measured under that load. We did not
+run the sign-off on two cores.
