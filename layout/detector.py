@@ -98,6 +98,30 @@ WELL_TAP_GAP = 0.60
 drops = []  # (x, y, net, upwards): Metal1 from (x, y) to the net's track
 
 
+def island_width(strips, length):
+    count = len(strips)
+    return (2 * CONT_ENCLOSURE + count * CONT_SIZE + 2 * (count - 1) * CONT_GATE_SPACE
+            + (count - 1) * length)
+
+
+def places(x0, items, pmos):
+    """Left edge of each item of a row from x0, and the row's right edge."""
+    starts = []
+    x, previous = x0, None
+    for item in items:
+        kind = item[0]
+        if kind == "space":
+            starts.append(x)
+            x += item[1]
+            continue
+        if previous is not None:
+            x += ISLAND_GAP if kind == previous == "mos" else (WELL_TAP_GAP if pmos else TAP_GAP)
+        previous = kind
+        starts.append(x)
+        x += TAP_WIDTH if kind == "tap" else island_width(item[3], item[2])
+    return starts, x
+
+
 class Row:
     """Islands at x0 and onwards, their gate side at y_edge.
 
@@ -109,32 +133,26 @@ class Row:
 
     def __init__(self, x0, y_edge, items, gates_down=True, pmos=False):
         self.pmos = pmos
-        self.x0 = x = x0
+        self.x0 = x0
         self.low = self.high = y_edge
         sign = 1 if gates_down else -1
-        previous = None
-        for item in items:
+        starts, self.x1 = places(x0, items, pmos)
+        for item, x in zip(items, starts):
             kind = item[0]
             if kind == "space":
-                x += item[1]
                 continue
-            if previous is not None:
-                x += ISLAND_GAP if kind == previous == "mos" else (
-                    WELL_TAP_GAP if pmos else TAP_GAP)
-            previous = kind
             if kind == "tap":
                 width = item[1]
                 y0, y1 = sorted((y_edge, y_edge + sign * width))
                 self.tap(x, y0, y1)
                 drops.append((x + TAP_WIDTH / 2, y1 - 0.02 if gates_down else y0 + 0.02,
                               "vdd" if pmos else "vss", gates_down))
-                x += TAP_WIDTH
             else:
                 _, width, length, strips, gates = item
                 y0, y1 = sorted((y_edge, y_edge + sign * width))
-                x = self.island(x, y0, y1, length, strips, gates, gates_down)
+                end = self.island(x, y0, y1, length, strips, gates, gates_down)
+                assert abs(end - x - island_width(strips, length)) < 1e-9
             self.low, self.high = min(self.low, y0), max(self.high, y1)
-        self.x1 = x
 
     def tap(self, x, y0, y1):
         box(ACTIV, x, y0, x + TAP_WIDTH, y1)
@@ -315,27 +333,12 @@ row_a_items = [
     ("tap", FOLLOWER_W),
 ]
 
-# Row B: switches, clamps and the comparator's NMOS half, gates up. The
-# comparator sits under its PMOS half and the sense inverters, because every
-# fF on out_hold and out_ref slows the regeneration within a ckdiv half period.
-
-SWITCH_L = 0.13
-row_b_items = [
-    ("tap", 1.0),
-    ("mos", 1.0, SWITCH_L, ["bleed", "hold", "vss", "reference"], ["en", "enb", "enb"]),
-    ("mos", 1.0, SWITCH_L, ["replica", "replica_sink"], ["en"]),
-    ("mos", 0.5, SWITCH_L, ["arm_ramp", "arm_sink"], ["en"]),
-    ("space", 7.74),
-    ("mos", 0.6, SWITCH_L, ["side_hold", "vss", "out_hold"], ["clock_b", "clock_b"]),
-    ("mos", 2.0, 0.26, ["out_hold", "vss", "out_ref"], ["out_ref", "out_hold"]),
-    ("mos", 0.6, SWITCH_L, ["out_ref", "vss", "side_ref"], ["clock_b", "clock_b"]),
-    ("tap", 1.0),
-]
-
 # Row P: supply switches, tail, input pair ABBA between dummies, latch pair.
 # The pair is two islands, so that side_hold and side_ref each own two end strips.
 
+SWITCH_L = 0.13
 PAIR_W, PAIR_L = 3.0, 0.2
+LATCH = ("mos", 2.0, SWITCH_L, ["side_hold", "out_hold"], ["out_ref"])
 dummy_p = ("mos", PAIR_W, PAIR_L, ["vdd", "vdd"], ["vdd"])
 row_p_items = [
     ("tap", 2.0),
@@ -349,9 +352,33 @@ row_p_items = [
     ("mos", PAIR_W, PAIR_L, ["side_ref", "tail", "side_hold", "tail", "side_ref"],
      ["reference", "hold", "hold", "reference"]),
     dummy_p,
-    ("mos", 2.0, SWITCH_L, ["side_hold", "out_hold"], ["out_ref"]),
+    LATCH,
     ("mos", 2.0, SWITCH_L, ["out_ref", "side_ref"], ["out_hold"]),
     ("tap", 2.0),
+]
+
+# The comparator's column. Its NMOS half, its risers and the sense inverters
+# are placed from the left edge of the PMOS latch pair, so that they stay in
+# line when the rows before it change.
+COMPARATOR_X = snap(places(X0, row_p_items, True)[0][row_p_items.index(LATCH)])
+NMOS_LEAD = 2.49  # row B's first reset island starts this far left of it
+
+# Row B: switches, clamps and the comparator's NMOS half, gates up. The
+# comparator sits under its PMOS half and the sense inverters, because every
+# fF on out_hold and out_ref slows the regeneration within a ckdiv half period.
+
+row_b_switches = [
+    ("tap", 1.0),
+    ("mos", 1.0, SWITCH_L, ["bleed", "hold", "vss", "reference"], ["en", "enb", "enb"]),
+    ("mos", 1.0, SWITCH_L, ["replica", "replica_sink"], ["en"]),
+    ("mos", 0.5, SWITCH_L, ["arm_ramp", "arm_sink"], ["en"]),
+]
+row_b_items = row_b_switches + [
+    ("space", COMPARATOR_X - NMOS_LEAD - places(X0, row_b_switches, False)[1] - ISLAND_GAP),
+    ("mos", 0.6, SWITCH_L, ["side_hold", "vss", "out_hold"], ["clock_b", "clock_b"]),
+    ("mos", 2.0, 0.26, ["out_hold", "vss", "out_ref"], ["out_ref", "out_hold"]),
+    ("mos", 0.6, SWITCH_L, ["out_ref", "vss", "side_ref"], ["clock_b", "clock_b"]),
+    ("tap", 1.0),
 ]
 
 # Gates: (cell, x offset, output, inputs by pin)
@@ -370,7 +397,7 @@ PIN_AT = {  # pin: (x, y) in the cell, where its via goes
     "sg13g2_nand2_2": {"A": (1.92, 2.025), "B": (0.96, 1.6675), "Y": (0.98, 2.83)},
 }
 # the sense inverters sit over the comparator's outputs
-GAP_BEFORE = {"sense_spare": 1.18}
+SENSE_X = COMPARATOR_X - 2.60
 CELL_HEIGHT = 3.78
 
 # Track order in each channel, for drops from below and from above. The
@@ -453,7 +480,9 @@ row_s_y = snap(channels[4].y1 + MARGIN + 0.22)
 x = X0
 stubs = []  # (net, x, y, output)
 for cell, pins in gates:
-    x += GAP_BEFORE.get(pins["Y"], 0.0)
+    if pins["Y"] == "sense_spare":
+        assert SENSE_X >= x
+        x = SENSE_X
     top.add(gdstk.Reference(cell, (x, row_s_y)))
     for name, net in pins.items():
         if net == "sense_spare":
@@ -590,7 +619,9 @@ fixed["nbias"] = (xf, filter_head[True])
 # The comparator's nets carry labels, so that their extracted names are the
 # schematic's and a bench can probe the decision on the drawn block.
 PROBED = ("side_hold", "out_hold", "out_ref", "side_ref", "set_b")
-COMPARATOR_RISERS = {"side_hold": 16.41, "out_hold": 17.69, "out_ref": 18.99, "side_ref": 20.29, "hold": 22.24}
+COMPARATOR_RISERS = {net: COMPARATOR_X + offset for net, offset in
+                     (("side_hold", -1.37), ("out_hold", -0.09), ("out_ref", 1.21),
+                      ("side_ref", 2.51), ("hold", 4.46))}
 
 order = sorted(attach, key=lambda net: (net not in fixed, net))
 for net in order:
