@@ -78,3 +78,10 @@ In the whole macro with both blocks extracted, the failing case now qualifies
 40 uA and code 32, all eight mismatch samples qualify within 138 to 149 ns,
 and code 63 takes 156.7 ns. The row enable_to_clock_kept_code_iref_low holds
 the failing case.
+
+## Two failures on the way
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC M2.d (Metal2 area) at two via pads in the row of gates, after the pair's row grew by 1 um | The pin points of the kit cells sit on half the 5 nm grid (1.6675 um and 0.4675 um), so a 0.38 um pad at such a point was snapped to 0.375 um on one side, 0.1425 um2 against 0.144 | The stub points are snapped to the grid before their pads are drawn |
+| In the clean-clone CI run of d36e2b4 the fault detector_inputs_swapped was caught only because every detector run was voided | With the inputs swapped set_b never falls, the measure `decided` found nothing, and decide_ns rests on it, so signoff voided the run | The bench lists `decided` in may_fail, so its fallback of the whole ckdiv period stands; the fault then fails detector_trip (0.0011) and detector_decision (3.87 ns) with values |
