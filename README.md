@@ -159,20 +159,23 @@ stays in as a listed miss (doc/notes/fault-differential-tuning-missed.md).
 
 ## CI time
 
-The clean-clone CI run of d36e2b4 took 3149 s on 8 cores, 22 minutes over its
-30-minute aim, and its ngspice runs used 317 CPU minutes in all (shared tools'
+The clean-clone CI run of 615db6c took 2752 s on 8 cores, 16 minutes over its
+30-minute aim, and its ngspice runs used 283 CPU minutes in all (shared tools'
 runtimes script), over the 200 that a 2-core machine can take within CI's hard
-stop. The spec runs took 2539 s and the planted faults 586 s after them. The
-largest shares are the whole-macro bench (56), the start-up model (45), the
-step bench (44), the trim search (36) and the oscillator bench (32); the
-longest single runs are the wake bench at slow_cold (10.6) and the model at
-fast_cold (10.2). Against the run of 8e4b50e (1872 s, 186 CPU minutes) the
-five largest benches each took 1.6 to 1.8 times their CPU time. On this
+stop. The spec runs took 2266 s and the planted faults 459 s after them. The
+largest shares are the whole-macro bench (53), the start-up model (42), the
+step bench (35), the trim search (30) and the oscillator bench (29). The
+longest single runs are the model at slow_cold (9.9), fast_cold (9.0) and tt
+(8.6), then the wake bench at slow_cold (8.4). The same circuits took 3149 s
+and 317 CPU minutes in the run of d36e2b4 a few hours earlier, and 1872 s and
+186 CPU minutes in the run of 8e4b50e before the faster comparator. On this
 machine eight runs side by side each take about 1.5 times as long as one alone
 (the buffer bench at tt: 70.7 s alone, 88 to 116 s eight at a time), and in
 two runs side by side a whole-macro run at tt took 160 s with the present
 detector and 181 s with the detector of 663ff09, so the faster comparator does
-not slow a run. Its new rows add one macro run and five detector runs. Both aims stay open in signoff/pending; what was tried is in
+not slow a run. Its new rows add one macro run and five detector runs. The
+next cut is the model bench, whose four runs are four of the five longest.
+Both aims stay open in signoff/pending; what was tried is in
 doc/notes/simulation-time.md.
 
 ## Excess gain

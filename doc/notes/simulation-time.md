@@ -260,3 +260,11 @@ So a run here takes about 1.5 times as long with every core busy, and the
 faster comparator does not slow a whole-macro run. Both aims are missed in
 this run, the CPU aim by 117 minutes as measured under that load. We did not
 run the sign-off on two cores.
+
+The clean-clone CI run of 615db6c, the same circuits with the comparator's
+column placed by a computed edge (sub-aF changes in the extraction), took
+2752 s and 283 CPU minutes: the spec runs 2266 s and the faults 459 s. Every
+figure equals that of d36e2b4 to its printed digits or within 0.01 in the
+last. So two runs of the same circuits a few hours apart differed by 34 CPU
+minutes. The four model runs are four of the five longest (8.1 to 9.9
+minutes each), so the model bench is the next place to cut.
