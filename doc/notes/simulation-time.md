@@ -264,7 +264,7 @@ run the sign-off on two cores.
 The clean-clone CI run of 615db6c, the same circuits with the comparator's
 column placed by a computed edge (sub-aF changes in the extraction), took
 2752 s and 283 CPU minutes: the spec runs 2266 s and the faults 459 s. Every
-figure equals that of d36e2b4 to its printed digits or within 0.01 in the
-last. So two runs of the same circuits a few hours apart differed by 34 CPU
+figure lies within 0.2% of that of d36e2b4 (regulation_static 5.529 against
+5.537%, the largest change). So two runs of the same circuits a few hours apart differed by 34 CPU
 minutes. The four model runs are four of the five longest (8.1 to 9.9
 minutes each), so the model bench is the next place to cut.
